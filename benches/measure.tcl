@@ -1,0 +1,234 @@
+# Waveform measurements for the chorus_node benches
+
+namespace eval measure {}
+
+# Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+# Returns a dict from column name to a list of numbers. Any doubt is an error.
+proc measure::read_columns {path names} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[lsearch -exact $header $name] < 0} {
+            error "$path has no column $name (has: $header)"
+        }
+    }
+    set columns [dict create]
+    foreach name $header {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path row $row has [llength $fields] fields, expected [llength $header]"
+        }
+        foreach name $header value $fields {
+            if {![string is double -strict $value]} {
+                error "$path row $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+        incr row
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [dict get $columns $name]
+    }
+    return $result
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Least-squares line through (x, y); returns {slope intercept}.
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "line fit needs two equal lists of at least two points"
+    }
+    set mx [mean $xs]
+    set my [mean $ys]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    if {$sxx == 0} {
+        error "line fit over a single x value"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# Integral nonlinearity of y(x) against its least-squares line, in percent of
+# full_scale, with its even and odd parts. The sweep must be symmetric about zero.
+proc measure::inl_parts {xs ys full_scale} {
+    lassign [line_fit $xs $ys] slope intercept
+    set count [llength $xs]
+    for {set i 0} {$i < $count} {incr i} {
+        set mirror [lindex $xs end-$i]
+        if {abs([lindex $xs $i] + $mirror) > 1e-6 * (abs($mirror) + 1e-3)} {
+            error "sweep is not symmetric about zero at point $i"
+        }
+    }
+    set deviation {}
+    foreach x $xs y $ys {
+        lappend deviation [expr {$y - ($intercept + $slope * $x)}]
+    }
+    set whole 0.0
+    set even 0.0
+    set odd 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set here [lindex $deviation $i]
+        set there [lindex $deviation end-$i]
+        set whole [expr {max($whole, abs($here))}]
+        set even [expr {max($even, abs(($here + $there) / 2.0))}]
+        set odd [expr {max($odd, abs(($here - $there) / 2.0))}]
+    }
+    set scale [expr {100.0 / $full_scale}]
+    return [dict create inl [expr {$whole * $scale}] even [expr {$even * $scale}] \
+        odd [expr {$odd * $scale}] slope $slope]
+}
+
+# y at a given x, interpolated along the first segment that brackets it.
+proc measure::value_at {xs ys x} {
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {($x0 - $x) * ($x1 - $x) <= 0 && $x0 != $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "x = $x lies outside the data"
+}
+
+# Mean of y over [from, to] by the trapezoid rule.
+proc measure::window_mean {ts ys from to} {
+    if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
+        error "window $from to $to lies outside the data"
+    }
+    set area 0.0
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b <= $a} {
+            continue
+        }
+        set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
+        set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + ($ya + $yb) / 2.0 * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Time from start until y last leaves final +- band. The record must end inside
+# the band, so a waveform that never settles is an error, not a long time.
+proc measure::settle_time {ts ys start final band} {
+    if {abs([lindex $ys end] - $final) > $band} {
+        error "the record ends outside the settling band"
+    }
+    set last $start
+    foreach t $ts y $ys {
+        if {$t >= $start && abs($y - $final) > $band} {
+            set last $t
+        }
+    }
+    return [expr {$last - $start}]
+}
+
+# -3 dB frequency of a magnitude response, against its value at the first point.
+proc measure::bandwidth {freqs magnitudes} {
+    set level [expr {[lindex $magnitudes 0] / sqrt(2.0)}]
+    foreach f0 [lrange $freqs 0 end-1] f1 [lrange $freqs 1 end] \
+            m0 [lrange $magnitudes 0 end-1] m1 [lrange $magnitudes 1 end] {
+        if {$m0 >= $level && $m1 < $level} {
+            set fraction [expr {(log($m0) - log($level)) / (log($m0) - log($m1))}]
+            return [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
+        }
+    }
+    error "the response never falls 3 dB below its first point"
+}
+
+# complex helpers on {re im}
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by a zero complex number"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# Loop gain by double injection at a break between a driver node and a load node.
+# Voltage run: tv = -v(driver)/v(load). Current run (1 A into the driver node):
+# ix is the current from the break into the load side. Both are complex {re im}.
+proc measure::double_injection {tv ix} {
+    set ti [cdiv [list [expr {1.0 - [lindex $ix 0]}] [expr {-[lindex $ix 1]}]] $ix]
+    lassign [cmul $tv $ti] pr pi
+    set numerator [list [expr {$pr - 1.0}] $pi]
+    set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] \
+        [expr {[lindex $tv 1] + [lindex $ti 1]}]]
+    return [cdiv $numerator $denominator]
+}
+
+# Phase margin in degrees at the first unity-gain crossing of a loop gain
+# given as lists of frequencies and complex values.
+proc measure::phase_margin {freqs loop} {
+    set magnitudes {}
+    set phases {}
+    set unwrapped 0.0
+    set previous ""
+    foreach value $loop {
+        lassign $value re im
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180} {set phase [expr {$phase - 360}]}
+            while {$phase - $previous < -180} {set phase [expr {$phase + 360}]}
+        }
+        set previous $phase
+        lappend phases $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "the loop gain is below unity at the first frequency"
+    }
+    foreach m0 [lrange $magnitudes 0 end-1] m1 [lrange $magnitudes 1 end] \
+            p0 [lrange $phases 0 end-1] p1 [lrange $phases 1 end] {
+        if {$m0 > 1.0 && $m1 <= 1.0} {
+            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+            return [expr {180.0 + $phase}]
+        }
+    }
+    error "the loop gain never falls to unity"
+}
+
+# First time y crosses level, in either direction, interpolated.
+proc measure::crossing {ts ys level} {
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y0 != $y1} {
+            return [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+        }
+    }
+    error "the waveform never crosses $level"
+}

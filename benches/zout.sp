@@ -1,0 +1,31 @@
+* zout: Iz at full scale while the termination moves V(Z) across 0.6 to 1.2 V
+
+.include $ROOT/benches/lib/drive.spice
+.include $ROOT/spice/chorus_node.spice
+
+Vdd VDD 0 {vdd}
+Vdrv VDRV 0 {vdd}
+Vref VREF_SRC 0 {vref}
+Vpd PD_LEVEL 0 0
+Vvin VIN 0 0.2
+Ey1 Y1_SRC VREF_SRC VIN 0 0.5
+Ey2 Y2_SRC VREF_SRC VIN 0 -0.5
+
+Xbench VDD 0 VDRV VREF_SRC Y1_SRC Y2_SRC ZPIN PD_LEVEL bench_macro
+
+Vsense ZPIN ZLOAD 0
+Rload ZLOAD ZTERM 1k
+Cload ZLOAD 0 2p
+Vterm ZTERM 0 0.9
+
+.control
+save i(Vsense) v(ZPIN)
+foreach vin 0.2 -0.2
+  alter Vvin dc = $vin
+  dc Vterm 0.3 1.5 0.01
+  let iz = i(Vsense)
+  let vz = v(ZPIN)
+  wrdata zout{$vin}.txt iz vz
+end
+.endc
+.end

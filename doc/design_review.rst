@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and with short device runs, and reported faults with their failing cases. Two later rounds followed: a second reading of the plan, and a review of the revision made while the first cut was brought up (the floating class-AB pair between GP and GN, bias handed out as currents, and the parking of those currents). That last review ran while the first cut was being drafted, not before it, and its findings were taken in afterwards.
+
+Figures in the last column come from ``signoff run signoff/chorus_node.toml`` on the schematic (see the README's results), unless another run is named.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - pfet_01v8 diode loads on the input pairs put the pair drains near 0.35 V at ss_cold, so both pairs go into triode and the stage gives about 30 dB
+     - blocks INL, Gm, offset
+     - lvt PMOS folded cascode with both folding nodes about 0.25 V below VDD, low-voltage cascoded NMOS mirror
+     - dc bench, least saturation margin of the pair devices: 810 mV (tt), 728 mV (ss_cold), 874 mV (ff_hot)
+   * - rgc_amp_p cannot bring a pfet_01v8 cascode gate low enough, so the Z-side PMOS copy turns off
+     - blocks function, zout
+     - lvt Mpc and Mzpc, NMOS-input symmetrical OTA whose output reaches both rails
+     - zout row: 7.2 nA (tt), 54.5 nA (ss_cold, open, listed), 17.4 nA (ff_hot). zp_loop_stability: 61.4 degrees at worst
+   * - pfet_01v8 Rx switches with their wells on VDD stay in subthreshold at ss_cold
+     - blocks function, INL, wake, bandwidth
+     - lvt PMOS switches, return switches with their n-well on VREF and sense switches with their n-well on Y3S
+     - trim bench, return switch drop at full scale: 8.7 mV (tt), 10.3 mV (ss_cold), 7.7 mV (ff_hot)
+   * - class-AB stacks above 1.62 V at ss_cold, so Iq is undefined
+     - blocks at ss_cold
+     - floating lvt pair sized for weak inversion (see the revision below)
+     - supply bench, Iq of Mp and Mn: 10.1 and 9.9 uA (tt), 6.5 and 6.5 uA (ss_cold), 14.6 and 14.1 uA (ff_hot). GP - GN: 0.72 V, 0.37 V, 1.07 V
+   * - pair B's common mode moves by vin/2 and body effect with a tail near its knee gives an even-order INL term of at least 0.6%
+     - blocks INL
+     - each pair with its bulk on its own common source (isolated p-well), tails at L = 4 um
+     - dc bench, even and odd INL: 0.11% and 0.08% (tt), 0.23% and 0.28% (ss_cold), 0.32% and 0.11% (ff_hot)
+   * - loops closed inside the drawn core cannot be opened after extraction
+     - blocks the stability rows on the extracted core
+     - ddcc_core brings out XS, CGP_AMP and CGN_AMP apart from XD, CGP and CGN, and chorus_node joins them
+     - stability bench, opened at those pins, at vin = 0 and +-0.2 V and codes 0 and 31
+   * - offset budget: 3 sigma near 1.35 to 1.5 uA before any mean
+     - stretch row
+     - none in the first cut; the output devices were made smaller for bandwidth (see doc/failures.md), which costs more offset
+     - offset row: mean plus 3 sigma from -2.70 to +3.06 uA at tt (missed, stretch, listed)
+   * - trim window one code from the end at res high
+     - costs margin
+     - R_main about 8.45 kOhm and u about 115 Ohm, nominal code 17
+     - trim bench, chosen code: 17 (tt), 27 (ss_cold), 4 (ff_hot)
+   * - sweeping the termination to 1.2 V overshoots V(Z)
+     - costs margin
+     - ΔIz is taken where V(Z) itself is 0.6 V and 1.2 V
+     - zout bench definition, benches/post.tcl
+   * - Gm drift of 3.2% at res high against the 3% stretch limit
+     - stretch row
+     - none in the first cut
+     - gm_drift row: 3.29% (tt), 3.36% (ss_cold), 3.99% (ff_hot) (missed, stretch, listed)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - copy mismatch between the P and N output pairs changes the slope either side of zero, so the transfer bends and many parts miss 0.5% INL while the nominal run passes
+     - blocks INL in production
+     - a project row holds INL in every sample of a 30-sample mismatch run; no circuit fix yet
+     - inl_mismatch row: 0.27% to 4.48%, 26 of 30 samples outside (open, listed)
+   * - nothing checks that Z is high-impedance and XD sits at VREF in power-down
+     - blocks the free line
+     - the supply bench drives the line to 0.6 V and 1.2 V in power-down and measures Iz and V(XD) - VREF, each held by a project row
+     - pd_line_free: 0.07 nA (tt), 0.003 nA (ss_cold), 12.5 nA (ff_hot, open, listed). pd_x_held: at most 0.08 mV
+   * - with one current per code, offset moves the chosen code by about two steps
+     - blocks the trim row in production
+     - Gm is the slope between vin = +0.2 V and -0.2 V in the trim bench
+     - tests/test_trim_code.tcl, cases offset_ignored_* with 0.5 uA of offset
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - with GP on the folded cascode's output, Vsg(Mp) of 0.27 V at ff_hot leaves the output PMOS cascode about 66 mV, and the X-loop gain drops to about 33 dB
+     - costs margin, INL at ff_hot at risk
+     - kept for the first cut, because the plan's current-mode P side was not worked out and the floating pair meets INL at tt and ff_hot; the folding node's bias is to track Vsg(Mp) when the corners are closed
+     - inl row at ff_hot: 0.43% against 0.5% (met, small margin)
+   * - Miller capacitors from XD to GP and GN only load XD, since the second stage's gain is about 2.4, and the X loop keeps 40 degrees or less
+     - blocks x_loop_stability or bandwidth
+     - the Miller capacitors were dropped for cascode compensation from XD into F2 and NS2, 0.45 pF each
+     - x_loop_stability: 64.3 (tt), 64.0 (ss_cold), 64.1 (ff_hot) degrees; bandwidth 57.0 MHz at worst
+   * - in power-down the floating pair sits across the rails through one lvt device
+     - costs margin
+     - none yet: VFN and VFP follow their parked bias lines, which turns both devices off
+     - idd_pd: 94.4 nA at ff_hot
+   * - with the handed-out sources off, the diodes in the user blocks stall near 0.16 V and their copies conduct
+     - costs margin
+     - bias_gen parks every ISRC line at VSS and every ISNK line at VDD in power-down
+     - idd_pd: 1.7 nA (tt), 6.0 nA (ss_cold), 94.4 nA (ff_hot)
+   * - twelve 5 uA lines raise the active current to about 230 uA
+     - costs margin
+     - none needed: measured well inside 300 uA
+     - idd_active: 155.5 uA at tt

@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while bringing the first cut of chorus_node up at tt, with its cause and fix. Figures are from the scratch runs of the draft core (ideal bias, Rx = 10 kOhm) unless a signoff run is named.
+
+## The X loop latched at XD = 56 mV
+
+Cause: pair B's drains sat on the same folding nodes as pair A's, so the loop through the folded cascode and the class-AB stage was positive. Fix: the cross-coupling is F1 from Y2 and XS, F2 from Y1 and Y3S. The loop then balances at V(XD) - V(Y3S) = vin.
+
+## Replica nodes left floating
+
+Cause: the first draft named each replica diode's node after its bias pin instead of after the gate net it biases (VCP, VCN, VFN, VFP, VCPO, VCNO), so the cascode and floating-pair gates floated and the output stage sat off. Fix: the diode node is the gate net, and the bias current enters on that net.
+
+## X-loop gain of 43 dB
+
+Cause: the PMOS cascodes at L = 0.5 um (gm*ro of 16) and the folding sources at L = 1 um (ro of 61 kOhm at 30 uA) held the folded cascode's output resistance near 1 MOhm. Fix: cascodes at L = 1 um and folding sources at L = 2 um, which gave 57 dB.
+
+## Loop unity gain of 5.4 MHz
+
+Cause: Mp and Mzp at 240 um2 each (and Mn, Mzn at 70 um2) put about 2.6 pF on GP and GN, the high-impedance nodes. Fix: Mp and Mzp at W = 40, L = 1.5 (60 um2), Mn and Mzn at W = 20, L = 1.5. The offset stretch row pays for it (see the offset row).
+
+## Copy error of 2.4% at +20 uA, INL of 0.79%
+
+Cause: Mp and Mn had only 0.2 V of Vds at 30 uA, close to triode, so the 8 to 12 mV offsets of the regulating amplifiers between DP and DZP (DN and DZN) turned into current. Fix: the output cascode replicas hold DP and DN 0.25 V from their rails, and the amplifiers use L = 2 um. INL fell to 0.17%.
+
+## X-loop phase margin of 39 degrees with Miller capacitors to GP and GN
+
+Cause: the second stage (Mp and Mn into Rx) has a gain of only about 3, so Miller capacitors from XD to GP and GN mostly loaded XD. Fix: cascode compensation from XD into the folding node F2 and the mirror source NS2, 0.45 pF each. The signoff stability bench at tt gives 64.3 degrees at worst (vin = 0, code 0).
+
+## Z side oscillated at 62 MHz
+
+Cause: the P-side regulated-cascode loop had -7.6 degrees of margin (signoff stability bench, tt). The symmetrical OTA's two mirror poles sat close to its unity gain with only the Mzpc gate on its output. Iz rang by +-2 uA at vin = 0 and -0.2 V. Fix: 0.3 pF MIM on each amplifier output (to VDD on the P side, which CGP follows, and to VSS on the N side). Margins became 64.9 and 85.2 degrees.
+
+## Power-down current decaying as 1/t, 650 nA after 8 us
+
+Cause: bias_gen switched its handed-out currents off, but the diodes in the user blocks then bled down through their own subthreshold current, and every copy conducted its ratio of that. Fix: bias_gen parks every ISRC line at VSS and every ISNK line at VDD in power-down. The supply bench at tt then reads 1.6 nA.
+
+## Supply bench stopped on "timestep too small"
+
+Cause: in power-down Z is high-impedance, and a 10 ns step of the termination from 0.6 V to 1.2 V stalled the solver. Fix: 100 ns edges on the termination. This was a bench fault, not a design fault.
