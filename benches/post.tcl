@@ -82,8 +82,9 @@ proc post_dc {} {
 proc post_zout {} {
     set worst 0.0
     foreach vin {0.2 -0.2} label {pos neg} {
-        set sweep [data zout$vin.txt {iz vz}]
+        set sweep [data zout$vin-low.txt {iz vz}]
         set low [measure::value_at [dict get $sweep vz] [dict get $sweep iz] 0.6]
+        set sweep [data zout$vin-high.txt {iz vz}]
         set high [measure::value_at [dict get $sweep vz] [dict get $sweep iz] 1.2]
         set change [expr {abs($high - $low) * 1e9}]
         figure diz_${label}_na $change

@@ -20,12 +20,18 @@ Vterm ZTERM 0 0.9
 
 .control
 save i(Vsense) v(ZPIN)
+* The termination is swept only around the two points where V(Z) is 0.6 V and
+* 1.2 V, because every point of a sweep here costs seconds of gmin stepping.
 foreach vin 0.2 -0.2
   alter Vvin dc = $vin
-  dc Vterm 0.3 1.5 0.01
+  dc Vterm 0.54 0.66 0.02
   let iz = i(Vsense)
   let vz = v(ZPIN)
-  wrdata zout{$vin}.txt iz vz
+  wrdata zout{$vin}-low.txt iz vz
+  dc Vterm 1.14 1.26 0.02
+  let iz = i(Vsense)
+  let vz = v(ZPIN)
+  wrdata zout{$vin}-high.txt iz vz
 end
 .endc
 .end

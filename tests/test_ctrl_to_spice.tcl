@@ -7,22 +7,7 @@ set cases tests/cases
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ctrl_to_spice_test.[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc report {name ok {detail ""}} {
-  global passed failed
-  if {$ok} {
-    incr passed
-    puts "PASS $name"
-  } else {
-    incr failed
-    puts "FAIL $name"
-    if {$detail ne ""} {
-      puts "     $detail"
-    }
-  }
-}
+source tests/harness.tcl
 
 # Run the converter, returning its exit code and everything it printed.
 proc convert {args} {
@@ -49,12 +34,12 @@ foreach name {two_cells tie_cells} {
   set output $scratch/$name.spice
   lassign [convert $cases/$name.v $output] code message
   if {$code != 0} {
-    report $name 0 "exit $code: $message"
+    check $name 0 "exit $code: $message"
     continue
   }
   set expected [read_file $cases/$name.spice]
   set actual [read_file $output]
-  report $name [expr {$actual eq $expected}] "output differs from $cases/$name.spice:\n$actual"
+  check $name [expr {$actual eq $expected}] "output differs from $cases/$name.spice:\n$actual"
 }
 
 # Subcircuit line of the real port list
@@ -68,7 +53,7 @@ set wanted ".subckt chorus_ctrl VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN EN_N
 for {set tap 0} {$tap < 32} {incr tap} {
   append wanted " SEL_N$tap"
 }
-report ports [expr {$subckt eq $wanted}] "got '$subckt' ($message)"
+check ports [expr {$subckt eq $wanted}] "got '$subckt' ($message)"
 
 # Rejected inputs: each must exit non-zero, name the problem and remove any
 # earlier output
@@ -88,9 +73,8 @@ foreach {name inputs fragment} $rejects {
   close $handle
   lassign [convert {*}$inputs $output] code message
   set ok [expr {$code != 0 && [string first $fragment $message] >= 0 && ![file exists $output]}]
-  report $name $ok "exit $code, message '$message'"
+  check $name $ok "exit $code, message '$message'"
 }
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+finish

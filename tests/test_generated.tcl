@@ -7,8 +7,8 @@ file mkdir [file join $scratch scripts] [file join $scratch xschem]
 file copy scripts/gen_rx_trim.tcl [file join $scratch scripts]
 exec [info nameofexecutable] [file join $scratch scripts gen_rx_trim.tcl]
 
-set passed 0
-set failed 0
+source tests/harness.tcl
+
 foreach name {rx_trim.sch rx_trim.sym} {
     set channel [open xschem/$name]
     set committed [read $channel]
@@ -16,14 +16,7 @@ foreach name {rx_trim.sch rx_trim.sym} {
     set channel [open [file join $scratch xschem $name]]
     set fresh [read $channel]
     close $channel
-    if {$committed eq $fresh} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name differs from scripts/gen_rx_trim.tcl's output"
-    }
+    check $name [expr {$committed eq $fresh}] "differs from the output of scripts/gen_rx_trim.tcl"
 }
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,30 +3,7 @@
 cd [file dirname [file dirname [file normalize [info script]]]]
 source benches/measure.tcl
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
-
-proc fails {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
+source tests/harness.tcl
 
 # reading data files
 set data [measure::read_columns tests/cases/measure/good.txt {v-sweep iz}]
@@ -163,5 +140,4 @@ set margin [measure::phase_margin $freqs $loop]
 check phase_margin_two_poles [near $margin $expected 0.5] "$margin against $expected"
 check phase_margin_low_gain [fails {measure::phase_margin {1 2} {{0.5 0} {0.2 0}}} "*below unity*"]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

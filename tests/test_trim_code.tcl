@@ -3,26 +3,7 @@
 cd [file dirname [file dirname [file normalize [info script]]]]
 source benches/trim_code.tcl
 
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
-
-proc fails {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
+source tests/harness.tcl
 
 # Synthetic string with a known best code: Gm = alpha / (R_main + (31 - code) * u)
 proc gm_of {code r_main step alpha} {
@@ -86,5 +67,4 @@ check missing_value [fails {trim::best_code 4 "" 28 95e-6 100e-6} "*not a number
 check garbled_value [fails {trim::best_code 4 9x0e-6 28 95e-6 100e-6} "*not a number"]
 check negative_gm [fails {trim::best_code 4 -90e-6 28 95e-6 100e-6} "*positive"]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -27,7 +27,10 @@ T {L tuned to centre the outputs in the
 corner spread: 4.75 uA at tt, 7.9 kOhm
 simulated (8.7 ss_cold, 7.0 ff_hot)} 560 -505 0 0 0.2 0.2 {}
 T {weak std-Vt pull-up (0.3 to 0.85 uA), the
-only start-up current once the core is up} 1880 -1255 0 0 0.2 0.2 {}
+only start-up current once the core is up. Two
+L = 10 devices in series, because a single
+L = 20 one falls in a model bin whose Pclm is
+negative at ss and stops an operating point} 1880 -1255 0 0 0.2 0.2 {}
 T {quarter of MN1: sinks 1.3 to 2.4 uA once
 the core is up, 3 to 4 times the pull-up,
 so kick falls below 50 mV} 1880 -855 0 0 0.2 0.2 {}
@@ -111,7 +114,7 @@ N 520 -520 520 -490 {lab=VSS}
 N 500 -550 460 -550 {lab=VSS}
 N 1860 -1270 1860 -1240 {lab=kick}
 N 1820 -1300 1780 -1300 {lab=EN_N}
-N 1860 -1330 1860 -1360 {lab=VDD}
+N 1860 -1330 1860 -1360 {lab=pu_mid}
 N 1860 -1300 1900 -1300 {lab=VDD}
 N 1860 -930 1860 -960 {lab=kick}
 N 1820 -900 1780 -900 {lab=ngate}
@@ -255,7 +258,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -1300 0 0 {name=MSU_PU
-L=20
+L=10
 W=0.42
 nf=1
 ad=0.1218 as=0.1218
@@ -510,7 +513,7 @@ C {lab_pin.sym} 520 -490 3 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 -550 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1860 -1240 3 0 {name=l23 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1780 -1300 0 0 {name=l24 sig_type=std_logic lab=EN_N}
-C {lab_pin.sym} 1860 -1360 1 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1860 -1360 1 0 {name=l25 sig_type=std_logic lab=pu_mid}
 C {lab_pin.sym} 1900 -1300 2 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 -960 1 0 {name=l27 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1780 -900 0 0 {name=l28 sig_type=std_logic lab=ngate}
@@ -720,3 +723,9 @@ C {lab_pin.sym} 2200 1880 0 1 {name=l176 sig_type=std_logic lab=VSS}
 C {capa.sym} 2400 1850 0 0 {name=CWISNK5 m=1 value=30f}
 C {lab_pin.sym} 2400 1820 0 1 {name=l177 sig_type=std_logic lab=ISNK5}
 C {lab_pin.sym} 2400 1880 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -1500 0 0 {name=MSU_PU2 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1860 -1530 0 1 {name=l9001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -1500 0 0 {name=l9002 sig_type=std_logic lab=EN_N}
+C {lab_pin.sym} 1860 -1470 0 1 {name=l9003 sig_type=std_logic lab=pu_mid}
+C {lab_pin.sym} 1860 -1500 0 1 {name=l9004 sig_type=std_logic lab=VDD}
+T {upper half of the start-up pull-up} 1880 -1490 0 0 0.2 0.2 {}

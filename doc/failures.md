@@ -37,3 +37,31 @@ Cause: bias_gen switched its handed-out currents off, but the diodes in the user
 ## Supply bench stopped on "timestep too small"
 
 Cause: in power-down Z is high-impedance, and a 10 ns step of the termination from 0.6 V to 1.2 V stalled the solver. Fix: 100 ns edges on the termination. This was a bench fault, not a design fault.
+
+## An operating point stopped at ss on a start-up device
+
+Cause: the start-up pull-up in bias_gen was one pfet_01v8 at W = 0.42, L = 20 um, which falls in a model bin whose Pclm is negative at ss. ngspice refuses that device with a fatal parameter check, so an operating point at ss_cold stopped while the DC sweeps happened to pass. Fix: two L = 10 um devices in series.
+
+## ΔIz of 54.5 nA at ss_cold, one attempt taken back
+
+Cause: with the bias 30% low at ss_cold, the output cascode replicas leave Mp and Mzp only about 0.17 V of Vsd, and at W = 40, L = 1.5 um Mzp sits close to triode, so the Z-side copy's output resistance falls to about 11 MOhm. Doubling Mp and Mzp (W = 80) and Mn and Mzn (W = 40), with the class-AB replicas scaled alike, brought ΔIz at ss_cold to 35.6 nA, but INL rose to 0.58% at ss_cold and 0.62% at ff_hot, Z leaked 24 nA in power-down at ff_hot, and at ff_hot Iz still drifted by 0.4 uA at the end of the 6 us wake-up record. That change was taken back, and the row is open.
+
+## INL at ss_cold above 0.5%, three attempts
+
+The error sits at the ends of the range, mostly as an even-order term, and grows when DP moves away from VDD, which points at the X-side PMOS cascode (Mpc) near triode at XD = 1.2 V on 1.62 V. The attempts, each from `signoff sim signoff/chorus_node.toml dc --corner ss_cold`:
+
+| Attempt | INL at ss_cold | Even part |
+|---|---|---|
+| first cut, Mp 60 um2, replica drop 0.25 V at 5 uA | 0.506% | 0.23% |
+| Mp 120 um2 and Mn 60 um2 | 0.583% | 0.40% |
+| the same with the replica drop raised by 20% | 0.729% | 0.66% |
+
+The second and third were taken back. The fix still open is a replica for VCPO and VCNO that tracks Vdsat of Mp and Mn instead of the bias current, so DP stays about 0.15 V from VDD at ss_cold.
+
+## DC sweeps spent minutes in gmin stepping
+
+Cause: under the kit's HSPICE compatibility mode every point of the zout sweep fell back to gmin stepping, so 121 points took up to 10 minutes at ss_cold. Raising the iteration limits did not help in that mode. Fix: the zout bench sweeps the termination only around the two points where V(Z) is 0.6 V and 1.2 V, 7 points each. This was a bench fault, not a design fault.
+
+## Wake-up at ff_hot read as never settling
+
+Cause: the trapezoidal rule rang on the current through the Z sense source into the 2 pF load, so single samples of Iz scattered by about ±0.1 uA at ff_hot while every node of the macro stood still, and the 0.5% band was never met by the raw samples. Fix: Gear integration for every bench ([spice] options in the configuration). This was a simulator setting, not a design fault.
