@@ -42,7 +42,7 @@ Review of the plan
    * - offset budget: 3 sigma near 1.35 to 1.5 uA before any mean
      - stretch row
      - none in the first cut; the output devices were made smaller for bandwidth (see doc/failures.md), which costs more offset
-     - offset row: mean plus 3 sigma from -2.70 to +3.06 uA at tt (missed, stretch, listed)
+     - offset row: mean minus and plus 3 sigma from -1.85 to +2.04 uA at tt (missed, stretch, listed)
    * - trim window one code from the end at res high
      - costs margin
      - R_main about 8.45 kOhm and u about 115 Ohm, nominal code 17
@@ -69,11 +69,11 @@ Second reading of the plan
    * - copy mismatch between the P and N output pairs changes the slope either side of zero, so the transfer bends and many parts miss 0.5% INL while the nominal run passes
      - blocks INL in production
      - a project row holds INL in every sample of a 30-sample mismatch run; no circuit fix yet
-     - inl_mismatch row: 0.27% to 4.48%, 26 of 30 samples outside (open, listed)
+     - inl_mismatch row: 0.27% to 2.65%, 26 of 30 samples outside (open, listed)
    * - nothing checks that Z is high-impedance and XD sits at VREF in power-down
      - blocks the free line
      - the supply bench drives the line to 0.6 V and 1.2 V in power-down and measures Iz and V(XD) - VREF, each held by a project row
-     - pd_line_free: 0.07 nA (tt), 0.003 nA (ss_cold), 12.5 nA (ff_hot, open, listed). pd_x_held: at most 0.08 mV
+     - pd_line_free: 0.07 nA (tt), 0.003 nA (ss_cold), 12.5 nA (ff_hot, open, listed). pd_x_held: at most 0.07 mV
    * - with one current per code, offset moves the chosen code by about two steps
      - blocks the trim row in production
      - Gm is the slope between vin = +0.2 V and -0.2 V in the trim bench
@@ -100,11 +100,11 @@ Review of the revision
    * - in power-down the floating pair sits across the rails through one lvt device
      - costs margin
      - none yet: VFN and VFP follow their parked bias lines, which turns both devices off
-     - idd_pd: 94.4 nA at ff_hot
+     - idd_pd: 92.7 nA at ff_hot
    * - with the handed-out sources off, the diodes in the user blocks stall near 0.16 V and their copies conduct
      - costs margin
      - bias_gen parks every ISRC line at VSS and every ISNK line at VDD in power-down
-     - idd_pd: 1.7 nA (tt), 6.0 nA (ss_cold), 94.4 nA (ff_hot)
+     - supply bench, power-down current: 1.8 nA (tt), 1.1 nA (ss_cold), 92.7 nA (ff_hot)
    * - twelve 5 uA lines raise the active current to about 230 uA
      - costs margin
      - none needed: measured well inside 300 uA

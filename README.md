@@ -44,19 +44,19 @@ Figures from `signoff run signoff/chorus_node.toml` on the schematic, at tt (tt,
 | INL over ±0.2 V | ≤ 0.5% | 0.18% | 0.51% | 0.43% | missed at ss_cold |
 | ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 7.2 nA | 54.5 nA | 17.4 nA | missed at ss_cold |
 | −3 dB bandwidth | ≥ 10 MHz | 63.7 MHz | 57.0 MHz | 60.2 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 1.60 µs | 1.00 µs | 0.33 µs | met |
+| Wake-up to 0.5% | ≤ 2 µs | 0.41 µs | 1.01 µs | 0.32 µs | met |
 | Active supply current | ≤ 300 µA at tt | 155.5 µA | | | met |
-| Power-down supply current | ≤ 500 nA at ff_hot | | | 94.4 nA | met |
+| Power-down supply current | ≤ 500 nA at ff_hot | | | 92.7 nA | met |
 | Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.46 µS | 90.39 µS | 110.56 µS | met |
 | X-loop phase margin | ≥ 60° | 64.3° | 64.0° | 64.1° | met |
 | P-side regulated-cascode margin | ≥ 45° | 64.9° | 73.1° | 61.4° | met |
 | N-side regulated-cascode margin | ≥ 45° | 85.2° | 84.9° | 96.3° | met |
-| Bias start-up | ≤ 1 µs | 0.43 µs | 0.47 µs | 0.40 µs | met |
-| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −2.70 to +3.06 µA | | | missed |
+| Bias start-up | ≤ 1 µs | 0.43 µs | 0.48 µs | 0.41 µs | met |
+| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.85 to +2.04 µA | | | missed |
 | Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.29% | 3.36% | 3.99% | missed |
-| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 4.48% worst | | | missed |
+| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 2.65% worst, 4 of 30 meet it | | | missed |
 | Z current in power-down (project row) | ≤ 10 nA | 0.07 nA | 0.003 nA | 12.5 nA | missed at ff_hot |
-| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.004 mV | 0.005 mV | 0.08 mV | met |
+| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.004 mV | 0.005 mV | 0.07 mV | met |
 
 The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the layout, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
