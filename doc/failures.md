@@ -28,11 +28,11 @@ Cause: the second stage (Mp and Mn into Rx) has a gain of only about 3, so Mille
 
 ## Z side oscillated at 62 MHz
 
-Cause: the P-side regulated-cascode loop had -7.6 degrees of margin (signoff stability bench, tt). The symmetrical OTA's two mirror poles sat close to its unity gain with only the Mzpc gate on its output. Iz rang by +-2 uA at vin = 0 and -0.2 V. Fix: 0.3 pF MIM on each amplifier output (to VDD on the P side, which CGP follows, and to VSS on the N side). Margins became 64.9 and 85.2 degrees.
+Cause: the P-side regulated-cascode loop had -7.6 degrees of margin (signoff stability bench, tt). The symmetrical OTA's two mirror poles sat close to its unity gain with only the Mzpc gate on its output. Iz rang by +-2 uA at vin = 0 and -0.2 V. Fix: 0.3 pF MIM on each amplifier output (to VDD on the P side, which CGP follows, and to VSS on the N side). The same bench then gave 64.9 and 85.2 degrees.
 
 ## Power-down current decaying as 1/t, 650 nA after 8 us
 
-Cause: bias_gen switched its handed-out currents off, but the diodes in the user blocks then bled down through their own subthreshold current, and every copy conducted its ratio of that. Fix: bias_gen parks every ISRC line at VSS and every ISNK line at VDD in power-down. The supply bench at tt then reads 1.6 nA.
+Cause: bias_gen switched its handed-out currents off, but the diodes in the user blocks then bled down through their own subthreshold current, and every copy conducted its ratio of that. Fix: bias_gen parks every ISRC line at VSS and every ISNK line at VDD in power-down. `signoff sim signoff/chorus_node.toml supply --corner tt` then read 1.6 nA.
 
 ## Supply bench stopped on "timestep too small"
 
@@ -44,7 +44,7 @@ Cause: the start-up pull-up in bias_gen was one pfet_01v8 at W = 0.42, L = 20 um
 
 ## ΔIz of 54.5 nA at ss_cold, one attempt taken back
 
-Cause: with the bias 30% low at ss_cold, the output cascode replicas leave Mp and Mzp only about 0.17 V of Vsd, and at W = 40, L = 1.5 um Mzp sits close to triode, so the Z-side copy's output resistance falls to about 11 MOhm. Doubling Mp and Mzp (W = 80) and Mn and Mzn (W = 40), with the class-AB replicas scaled alike, brought ΔIz at ss_cold to 35.6 nA, but INL rose to 0.58% at ss_cold and 0.62% at ff_hot, Z leaked 24 nA in power-down at ff_hot, and at ff_hot Iz still drifted by 0.4 uA at the end of the 6 us wake-up record. That change was taken back, and the row is open.
+Cause: with the bias 30% low at ss_cold, the output cascode replicas leave Mp and Mzp only about 0.17 V of Vsd, and at W = 40, L = 1.5 um Mzp sits close to triode, so the Z-side copy's output resistance falls to about 11 MOhm. Doubling Mp and Mzp (W = 80) and Mn and Mzn (W = 40), with the class-AB replicas scaled alike, brought ΔIz at ss_cold to 35.6 nA (`signoff sim signoff/chorus_node.toml zout --corner ss_cold`), but a whole `signoff run` then gave INL of 0.58% at ss_cold and 0.62% at ff_hot and 24 nA of Z leakage in power-down at ff_hot. That change was taken back, and the row is open.
 
 ## INL at ss_cold above 0.5%, three attempts
 
