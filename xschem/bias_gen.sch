@@ -26,11 +26,12 @@ T {K = 4: four times the MN1 fingers} 560 -855 0 0 0.2 0.2 {}
 T {L tuned to centre the outputs in the
 corner spread: 4.75 uA at tt, 7.9 kOhm
 simulated (8.7 ss_cold, 7.0 ff_hot)} 560 -505 0 0 0.2 0.2 {}
-T {weak std-Vt pull-up (0.3 to 0.85 uA), the
-only start-up current once the core is up. Two
-L = 10 devices in series, because a single
-L = 20 one falls in a model bin whose Pclm is
-negative at ss and stops an operating point} 1880 -1255 0 0 0.2 0.2 {}
+T {weak std-Vt pull-up, the only start-up
+current once the core is up. Two L = 10
+devices in series, because a single L = 20
+one falls in a model bin whose Pclm is
+negative at ss, which ngspice refuses when
+it checks its models} 1880 -1255 0 0 0.2 0.2 {}
 T {quarter of MN1: sinks 1.3 to 2.4 uA once
 the core is up, 3 to 4 times the pull-up,
 so kick falls below 50 mV} 1880 -855 0 0 0.2 0.2 {}

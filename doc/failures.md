@@ -40,7 +40,7 @@ Cause: in power-down Z is high-impedance, and a 10 ns step of the termination fr
 
 ## An operating point stopped at ss on a start-up device
 
-Cause: the start-up pull-up in bias_gen was one pfet_01v8 at W = 0.42, L = 20 um, which falls in a model bin whose Pclm is negative at ss. ngspice refuses that device with a fatal parameter check, so an operating point at ss_cold stopped while the DC sweeps happened to pass. Fix: two L = 10 um devices in series.
+Cause: the start-up pull-up in bias_gen was one pfet_01v8 at W = 0.42, L = 20 um, which falls in a model bin whose Pclm is negative at ss. With its model checks on, ngspice refuses that device with a fatal parameter check, and an operating point of the zout deck at ss_cold stopped in a scratch run. The signoff runs turn model checks off, so none of them showed it. Fix: two L = 10 um devices in series. The bias_startup row still holds at every corner with them.
 
 ## ΔIz of 54.5 nA at ss_cold, one attempt taken back
 
@@ -48,7 +48,7 @@ Cause: with the bias 30% low at ss_cold, the output cascode replicas leave Mp an
 
 ## INL at ss_cold above 0.5%, three attempts
 
-The error sits at the ends of the range, mostly as an even-order term, and grows when DP moves away from VDD, which points at the X-side PMOS cascode (Mpc) near triode at XD = 1.2 V on 1.62 V. The attempts, each from `signoff sim signoff/chorus_node.toml dc --corner ss_cold`:
+The error sits at the ends of the range, mostly as an even-order term, and grows when DP moves away from VDD, which points at the X-side PMOS cascode (Mpc) near triode at XD = 1.2 V on 1.62 V. The first figure is from a whole `signoff run`, the other two from `signoff sim signoff/chorus_node.toml dc --corner ss_cold`:
 
 | Attempt | INL at ss_cold | Even part |
 |---|---|---|
