@@ -4,62 +4,81 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS output mirror, XD and Z sides} -400 -260 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -180 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -400 -150 0 0 {name=p_VSS lab=VSS}
-C {ipin.sym} -400 -120 0 0 {name=p_GP lab=GP}
-C {iopin.sym} -400 -90 0 0 {name=p_XD lab=XD}
-C {opin.sym} -400 -60 0 0 {name=p_DP lab=DP}
-C {opin.sym} -400 -30 0 0 {name=p_DZP lab=DZP}
-C {ipin.sym} -400 0 0 0 {name=p_CGP lab=CGP}
-C {iopin.sym} -400 30 0 0 {name=p_Z lab=Z}
-C {ipin.sym} -400 60 0 0 {name=p_VCPO lab=VCPO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP L=1.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=DP}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {PMOS output mirror, XD and Z sides} -200 -160 0 0 0.4 0.4 {}
+C {iopin.sym} -200 0 0 1 {name=p_VDD lab=VDD}
+N -200 0 1400 0 {}
+C {iopin.sym} -200 700 0 1 {name=p_VSS lab=VSS}
+N -200 700 1400 700 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 220 0 1 {name=MP L=1.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 440 0 1 {name=MPC L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+N 600 220 600 190 {}
+N 600 190 600 0 {}
+N 600 250 600 410 {}
+N 600 330 -200 330 {}
+C {opin.sym} -200 330 0 1 {name=p_DP lab=DP}
+N 600 470 600 540 {}
+N 600 540 -200 540 {}
+C {iopin.sym} -200 540 0 1 {name=p_XD lab=XD}
+N 600 440 500 440 {}
+C {lab_pin.sym} 500 440 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N 640 440 680 440 {}
+C {lab_pin.sym} 680 440 0 1 {name=l2 sig_type=std_logic lab=VCPO}
+T {cascode, low Vdsat for headroom} 280 380 0 0 0.2 0.2 {}
 T {matched to MZP. About 0.12 V Vdsat at 30 uA,
-small GP capacitance for bandwidth} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPC L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 820 -30 0 1 {name=l5 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 820 30 0 1 {name=l6 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 780 0 0 0 {name=l7 sig_type=std_logic lab=VCPO}
-C {lab_pin.sym} 820 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {cascode, low Vdsat for headroom} 740 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MZP L=1.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 30 0 1 {name=l10 sig_type=std_logic lab=DZP}
-C {lab_pin.sym} 1580 0 0 0 {name=l11 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1620 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {as MP} 1540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MZPC L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 2420 -30 0 1 {name=l13 sig_type=std_logic lab=DZP}
-C {lab_pin.sym} 2420 30 0 1 {name=l14 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 2380 0 0 0 {name=l15 sig_type=std_logic lab=CGP}
-C {lab_pin.sym} 2420 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {regulated cascode, low Vdsat for Z headroom} 2340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RCP W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 330 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 270 0 1 {name=l18 sig_type=std_logic lab=RCP}
-C {lab_pin.sym} -20 300 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {VCPO replica, drops 0.25 V at 5 uA} -60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MPR L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 820 270 0 1 {name=l20 sig_type=std_logic lab=RCP}
-C {lab_pin.sym} 820 330 0 1 {name=l21 sig_type=std_logic lab=VCPO}
-C {lab_pin.sym} 780 300 0 0 {name=l22 sig_type=std_logic lab=VCPO}
-C {lab_pin.sym} 820 300 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {VCPO diode at the cascode current density at 25 uA} 740 360 0 0 0.2 0.2 {}
-T {wire estimates} -60 600 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=CWXD m=1 value=20f}
-C {lab_pin.sym} 0 670 0 1 {name=l24 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 0 730 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 700 0 0 {name=CWZ m=1 value=30f}
-C {lab_pin.sym} 400 670 0 1 {name=l26 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 400 730 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 700 0 0 {name=CWDP m=1 value=10f}
-C {lab_pin.sym} 800 670 0 1 {name=l28 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 800 730 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 700 0 0 {name=CWDZP m=1 value=10f}
-C {lab_pin.sym} 1200 670 0 1 {name=l30 sig_type=std_logic lab=DZP}
-C {lab_pin.sym} 1200 730 0 1 {name=l31 sig_type=std_logic lab=VSS}
+small GP capacitance for bandwidth} 660 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 220 0 0 {name=MZP L=1.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 440 0 0 {name=MZPC L=0.5 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+N 1000 220 1000 190 {}
+N 1000 190 1000 0 {}
+N 1000 250 1000 410 {}
+N 1000 330 1400 330 {}
+C {opin.sym} 1400 330 0 0 {name=p_DZP lab=DZP}
+N 1000 470 1000 540 {}
+N 1000 540 1400 540 {}
+C {iopin.sym} 1400 540 0 0 {name=p_Z lab=Z}
+N 1000 440 1100 440 {}
+C {lab_pin.sym} 1100 440 0 1 {name=l3 sig_type=std_logic lab=VDD}
+T {as MP} 1040 140 0 0 0.2 0.2 {}
+T {regulated cascode, low Vdsat for Z headroom} 1020 490 0 0 0.2 0.2 {}
+N 640 220 960 220 {}
+C {ipin.sym} -200 600 0 0 {name=p_GP lab=GP}
+N -200 600 800 600 {}
+N 800 600 800 220 {}
+C {ipin.sym} -200 640 0 0 {name=p_CGP lab=CGP}
+N -200 640 900 640 {}
+N 900 640 900 440 {}
+N 900 440 960 440 {}
+C {sky130_fd_pr/res_high_po.sym} 220 100 2 0 {name=RCP W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MPR L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+N 220 70 220 0 {}
+N 220 130 220 170 {}
+C {lab_wire.sym} 220 155 0 0 {name=l4 sig_type=std_logic lab=RCP}
+N 240 100 280 100 {}
+C {lab_pin.sym} 280 100 0 1 {name=l5 sig_type=std_logic lab=VSS}
+N 220 200 360 200 {}
+N 360 200 360 0 {}
+C {ipin.sym} -200 260 0 0 {name=p_VCPO lab=VCPO}
+N -200 260 220 260 {}
+N 220 260 220 230 {}
+N 180 200 160 200 {}
+N 160 200 160 260 {}
+T {VCPO replica, drops
+0.25 V at 5 uA} -180 80 0 0 0.2 0.2 {}
+T {VCPO diode at the cascode
+current density at 25 uA} -180 180 0 0 0.2 0.2 {}
+C {capa.sym} 200 390 0 0 {name=CWDP m=1 value=10f}
+N 200 360 200 330 {}
+N 200 420 200 440 {}
+C {lab_pin.sym} 200 440 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {capa.sym} 320 490 2 1 {name=CWXD m=1 value=20f}
+N 320 520 320 540 {}
+N 320 460 320 440 {}
+C {lab_pin.sym} 320 440 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 390 0 0 {name=CWDZP m=1 value=10f}
+N 1320 360 1320 330 {}
+N 1320 420 1320 440 {}
+C {lab_pin.sym} 1320 440 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 600 0 0 {name=CWZ m=1 value=30f}
+N 1320 570 1320 540 {}
+N 1320 630 1320 700 {}
+T {wire estimates} 1190 660 0 0 0.2 0.2 {}
