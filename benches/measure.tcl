@@ -232,3 +232,165 @@ proc measure::crossing {ts ys level} {
     }
     error "the waveform never crosses $level"
 }
+
+# Column names of a wrdata file, in the order written.
+proc measure::read_header {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    set header [regexp -all -inline {\S+} $first]
+    if {[llength $header] == 0} {
+        error "$path has no header"
+    }
+    return $header
+}
+
+# First time after from at which y crosses level, in either direction.
+proc measure::crossing_after {ts ys level from} {
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$t1 <= $from} {
+            continue
+        }
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y0 != $y1} {
+            set t [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+            if {$t > $from} {
+                return $t
+            }
+        }
+    }
+    error "the waveform never crosses $level after $from"
+}
+
+# Short names for devices given as ngspice instance paths such as
+# xcore.xmirp.xmzp.msky130_fd_pr__pfet_01v8_lvt: the device's own name without
+# its x (mzp), with its block in front where two blocks use the same name (rgcp_m1).
+proc measure::device_labels {paths} {
+    set names {}
+    set blocks {}
+    foreach path $paths {
+        set parts [split $path .]
+        if {[llength $parts] < 3} {
+            error "device path $path has no block and device"
+        }
+        lappend names [regsub {^x} [lindex $parts end-1] ""]
+        lappend blocks [regsub {^x} [lindex $parts end-2] ""]
+    }
+    set labels {}
+    foreach name $names block $blocks path $paths {
+        set label [expr {[llength [lsearch -all -exact $names $name]] > 1 ? "${block}_$name" : $name}]
+        if {$label in $labels} {
+            error "device path $path repeats another"
+        }
+        lappend labels $label
+    }
+    return $labels
+}
+
+# Least |vds| - |vdsat| over a record. ngspice may give a PMOS either sign, so
+# magnitudes are compared.
+proc measure::saturation_margin {vds vdsat} {
+    if {[llength $vds] == 0 || [llength $vds] != [llength $vdsat]} {
+        error "saturation margin needs equal, non-empty vds and vdsat records"
+    }
+    set least ""
+    foreach drain $vds knee $vdsat {
+        set margin [expr {abs($drain) - abs($knee)}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# Band that the line may see around a settled value: from min(0, final) - margin
+# to max(0, final) + margin.
+proc measure::line_band {final margin} {
+    return [list [expr {min(0.0, $final) - $margin}] [expr {max(0.0, $final) + $margin}]]
+}
+
+# y linearly interpolated at t inside the record
+proc measure::sample_at {ts ys t} {
+    if {$t < [lindex $ts 0] || $t > [lindex $ts end]} {
+        error "time $t lies outside the data"
+    }
+    return [value_at $ts $ys $t]
+}
+
+# Worst distance of y outside [lower, upper] over [from, to], 0 when y stays inside.
+proc measure::band_excursion {ts ys from to lower upper} {
+    if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
+        error "window $from to $to lies outside the data"
+    }
+    set values [list [sample_at $ts $ys $from] [sample_at $ts $ys $to]]
+    foreach t $ts y $ys {
+        if {$t > $from && $t < $to} {
+            lappend values $y
+        }
+    }
+    set worst 0.0
+    foreach y $values {
+        if {$y > $upper} {
+            set worst [expr {max($worst, $y - $upper)}]
+        } elseif {$y < $lower} {
+            set worst [expr {max($worst, $lower - $y)}]
+        }
+    }
+    return $worst
+}
+
+# Integral over [from, to] of the distance of y outside [lower, upper], exact for
+# a piecewise-linear record.
+proc measure::charge_outside {ts ys from to lower upper} {
+    if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
+        error "window $from to $to lies outside the data"
+    }
+    set total 0.0
+    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b <= $a} {
+            continue
+        }
+        set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
+        set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
+        set total [expr {$total + [excess_area $ya $yb [expr {$b - $a}] $upper] \
+            + [excess_area [expr {-$ya}] [expr {-$yb}] [expr {$b - $a}] [expr {-$lower}]]}]
+    }
+    return $total
+}
+
+# Area above level of a straight segment from ya to yb over a width
+proc measure::excess_area {ya yb width level} {
+    set ea [expr {$ya - $level}]
+    set eb [expr {$yb - $level}]
+    if {$ea <= 0 && $eb <= 0} {
+        return 0.0
+    }
+    if {$ea >= 0 && $eb >= 0} {
+        return [expr {($ea + $eb) / 2.0 * $width}]
+    }
+    set high [expr {max($ea, $eb)}]
+    return [expr {$high * $high / (2.0 * abs($eb - $ea)) * $width}]
+}
+
+# What the line sees around the two PD edges of a record: the worst excursion
+# outside the band from blank after each edge on (to the next edge, then to end),
+# and the charge outside it within blank of each edge. The band follows final
+# while active and 0 after entry.
+proc measure::line_disturbance {ts iz release entry end final margin blank} {
+    if {$entry <= $release + $blank || $end <= $entry + $blank} {
+        error "PD edges at $release and $entry leave no span to judge before $end"
+    }
+    lassign [line_band $final $margin] lower upper
+    lassign [line_band 0.0 $margin] low_off high_off
+    return [dict create \
+        band_release [band_excursion $ts $iz [expr {$release + $blank}] $entry $lower $upper] \
+        charge_release [charge_outside $ts $iz $release [expr {$release + $blank}] $lower $upper] \
+        band_entry [band_excursion $ts $iz [expr {$entry + $blank}] $end $low_off $high_off] \
+        charge_entry [charge_outside $ts $iz $entry [expr {$entry + $blank}] $low_off $high_off]]
+}

@@ -21,14 +21,39 @@ proc figure {name value} {
 set full_scale_in 0.2
 set full_scale_out 20e-6
 
+# what the line may see around a settled value, and the blanking after each PD edge
+set band_margin 2e-6
+set blank 20e-9
+
+# The line is judged from 20 ns after PD release to the first vin step, against
+# the settled value before that step, and from 20 ns after PD entry to the end.
 proc post_top {} {
-    set wave [data top.txt {time iz vin}]
+    set wave [data top.txt {time iz vin pd}]
     set time [dict get $wave time]
     set iz [dict get $wave iz]
     set positive [measure::window_mean $time $iz 7e-6 8e-6]
     set negative [measure::window_mean $time $iz 11e-6 12e-6]
     figure gm_us [expr {($positive - $negative) / (2 * $::full_scale_in) * 1e6}]
     figure iz_pd_na [expr {abs([measure::window_mean $time $iz 13.5e-6 14e-6]) * 1e9}]
+
+    set pd [dict get $wave pd]
+    set level [expr {[lindex $pd 0] / 2.0}]
+    set release [measure::crossing $time $pd $level]
+    set entry [measure::crossing_after $time $pd $level $release]
+    set step [measure::crossing_after $time [dict get $wave vin] [expr {$::full_scale_in / 2}] $release]
+    set final [measure::window_mean $time $iz [expr {$step - 0.5e-6}] $step]
+    lassign [measure::line_band $final $::band_margin] lower upper
+    set wake [measure::band_excursion $time $iz [expr {$release + $::blank}] $step $lower $upper]
+    lassign [measure::line_band 0.0 $::band_margin] lower upper
+    set sleep [measure::band_excursion $time $iz [expr {$entry + $::blank}] [lindex $time end] $lower $upper]
+    line_figures $wake $sleep
+}
+
+# What the line sees after PD release and after PD entry, in uA
+proc line_figures {wake sleep} {
+    figure line_release_ua [expr {$wake * 1e6}]
+    figure line_entry_ua [expr {$sleep * 1e6}]
+    figure line_excursion_ua [expr {max($wake, $sleep) * 1e6}]
 }
 
 # Phase margin of each loop at codes 0 and 31 and vin of -0.2, 0 and +0.2 V; the
@@ -60,22 +85,59 @@ proc post_stability {} {
     }
 }
 
+# The transfer is read back from the ramp at the 41 points of a 10 mV sweep.
+# Saturation margins cover every device that the deck lists, over the whole record.
 proc post_dc {} {
-    set sweep [data dc.txt {vin iz margin_a1 margin_a2 margin_b1 margin_b2}]
-    set parts [measure::inl_parts [dict get $sweep vin] [dict get $sweep iz] $::full_scale_out]
+    set path [file join $::folder dc.txt]
+    set devices {}
+    foreach name [measure::read_header $path] {
+        if {[regexp {^@m\.xbench\.xdut\.xmacro\.(.+)\[vds\]$} $name -> device]} {
+            lappend devices $device
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "$path holds no device records"
+    }
+    set columns {vin iz}
+    foreach device $devices {
+        lappend columns "@m.xbench.xdut.xmacro.$device\[vds\]" "@m.xbench.xdut.xmacro.$device\[vdsat\]"
+    }
+    set record [measure::read_columns $path $columns]
+
+    set vin [dict get $record vin]
+    set iz [dict get $record iz]
+    set points {}
+    set currents {}
+    for {set step -20} {$step <= 20} {incr step} {
+        set point [expr {$step * $::full_scale_in / 20}]
+        lappend points $point
+        lappend currents [measure::value_at $vin $iz $point]
+    }
+    set parts [measure::inl_parts $points $currents $::full_scale_out]
     figure inl_pct [dict get $parts inl]
     figure inl_even_pct [dict get $parts even]
     figure inl_odd_pct [dict get $parts odd]
     figure slope_us [expr {[dict get $parts slope] * 1e6}]
-    set least ""
-    foreach device {a1 a2 b1 b2} {
-        foreach value [dict get $sweep margin_$device] {
-            if {$least eq "" || $value < $least} {
-                set least $value
-            }
-        }
+    figure offset_ua [expr {[measure::value_at $vin $iz 0.0] * 1e6}]
+
+    set margins [dict create]
+    foreach device $devices label [measure::device_labels $devices] {
+        set vds [dict get $record "@m.xbench.xdut.xmacro.$device\[vds\]"]
+        set vdsat [dict get $record "@m.xbench.xdut.xmacro.$device\[vdsat\]"]
+        dict set margins $label [expr {[measure::saturation_margin $vds $vdsat] * 1e3}]
     }
-    figure pair_margin_mv [expr {$least * 1e3}]
+    set pair {}
+    foreach label {ma1 ma2 mb1 mb2} {
+        if {![dict exists $margins $label]} {
+            error "$path has no record of the pair device $label"
+        }
+        lappend pair [dict get $margins $label]
+    }
+    figure pair_margin_mv [tcl::mathfunc::min {*}$pair]
+    dict for {label margin} $margins {
+        figure sat_${label}_mv $margin
+    }
+    figure sat_margin_mv [tcl::mathfunc::min {*}[dict values $margins]]
 }
 
 # Iz where V(Z) itself is 0.6 V and 1.2 V, at each sign of full scale
@@ -99,27 +161,50 @@ proc post_ac {} {
     figure bw_mhz [expr {[measure::bandwidth [dict get $response frequency] [dict get $response gain]] / 1e6}]
 }
 
-# From the PD pin's falling edge until Iz stays within 0.5% of its final value,
-# taken as the mean of the last 0.5 us
+# Wake-up: from the PD pin's falling edge until Iz stays within 0.5% of its final
+# value, the mean of the last 0.5 us before PD entry, at either sign of full scale.
+# The line: Iz outside its band from 20 ns after each PD edge on, and the charge
+# outside it within those 20 ns, at every vin.
 proc post_wake {} {
-    set worst 0.0
-    foreach vin {0.2 -0.2} label {pos neg} {
+    set worst_wake 0.0
+    set worst_band 0.0
+    set worst_charge 0.0
+    foreach vin {0.2 0 -0.2} label {pos zero neg} {
         set wave [data wake$vin.txt {time iz pd}]
         set time [dict get $wave time]
         set iz [dict get $wave iz]
         set pd [dict get $wave pd]
-        set release [measure::crossing $time $pd [expr {[lindex $pd 0] / 2.0}]]
-        set end [lindex $time end]
-        set final [measure::window_mean $time $iz [expr {$end - 0.5e-6}] $end]
-        set settle [measure::settle_time $time $iz $release $final [expr {0.005 * abs($final)}]]
-        figure wake_${label}_us [expr {$settle * 1e6}]
-        set worst [expr {max($worst, $settle * 1e6)}]
+        set level [expr {[lindex $pd 0] / 2.0}]
+        set release [measure::crossing $time $pd $level]
+        set entry [measure::crossing_after $time $pd $level $release]
+        set final [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]
+
+        if {$label ne "zero"} {
+            set last [lsearch -bisect -real $time $entry]
+            set settle [measure::settle_time [lrange $time 0 $last] [lrange $iz 0 $last] \
+                $release $final [expr {0.005 * abs($final)}]]
+            figure wake_${label}_us [expr {$settle * 1e6}]
+            set worst_wake [expr {max($worst_wake, $settle * 1e6)}]
+        }
+
+        set line [measure::line_disturbance $time $iz $release $entry [lindex $time end] \
+            $final $::band_margin $::blank]
+        foreach edge {release entry} {
+            set band [expr {[dict get $line band_$edge] * 1e6}]
+            set charge [expr {[dict get $line charge_$edge] * 1e12}]
+            figure band_${edge}_${label}_ua $band
+            figure charge_${edge}_${label}_pc $charge
+            set worst_band [expr {max($worst_band, $band)}]
+            set worst_charge [expr {max($worst_charge, $charge)}]
+        }
     }
-    figure wake_us $worst
+    figure wake_us $worst_wake
+    figure band_excursion_ua $worst_band
+    figure edge_charge_pc $worst_charge
 }
 
 proc post_supply {} {
-    set wave [data supply.txt {time idd iz vz xd_offset gp_gn iq_p iq_n}]
+    set wave [data supply.txt {time idd iz vz pd xd_offset gp_gn iq_p iq_n}]
     set time [dict get $wave time]
     foreach {name column from to scale} {
         idd_ua idd 4.5e-6 5.5e-6 1e6
@@ -141,14 +226,29 @@ proc post_supply {} {
     }
     figure iz_pd_na $worst
     figure xd_pd_mv [expr {abs([measure::window_mean $time [dict get $wave xd_offset] 14e-6 15.5e-6]) * 1e3}]
+
+    # the line from PD release, and from PD entry until the termination moves at 16 us
+    set iz [dict get $wave iz]
+    set pd [dict get $wave pd]
+    set level [expr {[lindex $pd 0] / 2.0}]
+    set release [measure::crossing $time $pd $level]
+    set entry [measure::crossing_after $time $pd $level $release]
+    set final [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]
+    set line [measure::line_disturbance $time $iz $release $entry 16e-6 $final $::band_margin $::blank]
+    line_figures [dict get $line band_release] [dict get $line band_entry]
 }
 
 # Time from the supply reaching 99% (or the PD pin's falling edge) until both
-# bias lines stay within 0.5% of their final voltages, about 4% of their current
+# bias lines stay within 0.5% of their final voltages, about 4% of their current.
+# The line is judged against its own final value from the supply's half-way point
+# on (or from 20 ns after the PD edge). The first half of a ramp is left out:
+# while the supply is below the line, the line feeds the macro's supply through
+# the P-side devices at Z, which is power sequencing and not a wake-up.
 proc post_startup {} {
     set worst 0.0
+    set worst_line 0.0
     foreach case {ramp_fast ramp_slow release} {
-        set wave [data $case.txt {time vdd_node pd tail_bias fold_bias}]
+        set wave [data $case.txt {time vdd_node pd tail_bias fold_bias iz}]
         set time [dict get $wave time]
         set supply [dict get $wave vdd_node]
         if {$case eq "release"} {
@@ -166,8 +266,21 @@ proc post_startup {} {
         }
         figure start_${case}_us [expr {$settle * 1e6}]
         set worst [expr {max($worst, $settle * 1e6)}]
+
+        if {$case eq "release"} {
+            set from [expr {$event + $::blank}]
+        } else {
+            set from [measure::crossing $time $supply [expr {0.5 * [lindex $supply end]}]]
+        }
+        set iz [dict get $wave iz]
+        set final [measure::window_mean $time $iz [expr {$end - 0.5e-6}] $end]
+        lassign [measure::line_band $final $::band_margin] lower upper
+        set excursion [expr {[measure::band_excursion $time $iz $from $end $lower $upper] * 1e6}]
+        figure line_${case}_ua $excursion
+        set worst_line [expr {max($worst_line, $excursion)}]
     }
     figure start_us $worst
+    figure line_excursion_ua $worst_line
 }
 
 if {[info procs post_$bench] eq ""} {

@@ -19,7 +19,7 @@ Cload ZLOAD 0 2p
 Vterm ZTERM 0 0.9
 
 .control
-save v(VDD) v(xbench.pd) v(xbench.xdut.xmacro.ibt) v(xbench.xdut.xmacro.ibf)
+save v(VDD) v(xbench.pd) v(xbench.xdut.xmacro.ibt) v(xbench.xdut.xmacro.ibf) i(Vsense)
 let supply = @Vdrv[dc]
 * fast ramp, 1 us
 tran 2n 6u
@@ -27,7 +27,8 @@ let vdd_node = v(VDD)
 let pd = v(xbench.pd)
 let tail_bias = v(xbench.xdut.xmacro.ibt)
 let fold_bias = v(xbench.xdut.xmacro.ibf)
-wrdata ramp_fast.txt vdd_node pd tail_bias fold_bias
+let iz = i(Vsense)
+wrdata ramp_fast.txt vdd_node pd tail_bias fold_bias iz
 * slow ramp, 20 us
 alter @Vdd[pwl] = [ 0 0 1u 0 21u $&supply ]
 tran 10n 26u
@@ -35,7 +36,8 @@ let vdd_node = v(VDD)
 let pd = v(xbench.pd)
 let tail_bias = v(xbench.xdut.xmacro.ibt)
 let fold_bias = v(xbench.xdut.xmacro.ibf)
-wrdata ramp_slow.txt vdd_node pd tail_bias fold_bias
+let iz = i(Vsense)
+wrdata ramp_slow.txt vdd_node pd tail_bias fold_bias iz
 * PD release with the supply up
 alter @Vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @Vpd[pwl] = [ 0 $&supply 1u $&supply 1.002u 0 ]
@@ -44,6 +46,7 @@ let vdd_node = v(VDD)
 let pd = v(xbench.pd)
 let tail_bias = v(xbench.xdut.xmacro.ibt)
 let fold_bias = v(xbench.xdut.xmacro.ibf)
-wrdata release.txt vdd_node pd tail_bias fold_bias
+let iz = i(Vsense)
+wrdata release.txt vdd_node pd tail_bias fold_bias iz
 .endc
 .end

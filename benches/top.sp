@@ -22,10 +22,11 @@ Cload ZLOAD 0 2p
 Vterm ZTERM 0 0.9
 
 .control
-save i(Vsense) v(Y1_SRC) v(Y2_SRC)
+save i(Vsense) v(Y1_SRC) v(Y2_SRC) v(xbench.pd)
 tran 4n 14u
 let iz = i(Vsense)
 let vin = v(Y1_SRC) - v(Y2_SRC)
-wrdata top.txt iz vin
+let pd = v(xbench.pd)
+wrdata top.txt iz vin pd
 .endc
 .end

@@ -1,4 +1,4 @@
-* wake: PD released at full-scale input of either sign
+* wake: PD released and asserted again, at vin of -0.2, 0 and +0.2 V
 
 .include $ROOT/benches/lib/drive.spice
 .include $ROOT/spice/chorus_node.spice
@@ -6,10 +6,12 @@
 Vdd VDD 0 {vdd}
 Vdrv VDRV 0 {vdd}
 Vref VREF_SRC 0 {vref}
-Vpd PD_LEVEL 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 Vvin VIN 0 0.2
 Ey1 Y1_SRC VREF_SRC VIN 0 0.5
 Ey2 Y2_SRC VREF_SRC VIN 0 -0.5
+
+* PD released at 1 us and asserted at 7 us, so the wake-up record has 6 us to settle
+Vpd PD_LEVEL 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 7u 0 7.002u {vdd})
 
 Xbench VDD 0 VDRV VREF_SRC Y1_SRC Y2_SRC ZPIN PD_LEVEL bench_macro
 
@@ -20,9 +22,9 @@ Vterm ZTERM 0 0.9
 
 .control
 save i(Vsense) v(xbench.pd)
-foreach vin 0.2 -0.2
+foreach vin 0.2 0 -0.2
   alter Vvin dc = $vin
-  tran 2n 7u
+  tran 2n 9u
   let iz = i(Vsense)
   let pd = v(xbench.pd)
   wrdata wake{$vin}.txt iz pd

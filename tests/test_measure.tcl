@@ -140,4 +140,217 @@ set margin [measure::phase_margin $freqs $loop]
 check phase_margin_two_poles [near $margin $expected 0.5] "$margin against $expected"
 check phase_margin_low_gain [fails {measure::phase_margin {1 2} {{0.5 0} {0.2 0}}} "*below unity*"]
 
+# header of a data file
+check header_known [expr {[measure::read_header tests/cases/measure/good.txt] eq {v-sweep iz vz}}]
+check header_missing_file [fails {measure::read_header tests/cases/measure/absent.txt} "no data file*"]
+check header_empty [fails {measure::read_header tests/cases/measure/empty.txt} "*no header"]
+
+# PD pin released at 1.5 and asserted at 3.5
+set pd_time {0 1 2 3 4 5}
+set pd_pin {1.8 1.8 0 0 1.8 1.8}
+check crossing_after_release [near [measure::crossing_after $pd_time $pd_pin 0.9 0] 1.5 1e-12]
+check crossing_after_entry [near [measure::crossing_after $pd_time $pd_pin 0.9 1.5] 3.5 1e-12]
+check crossing_after_none [fails {measure::crossing_after $pd_time $pd_pin 0.9 3.5} "*never crosses*"]
+
+# device labels: the device's own name, with its block where names repeat
+set paths {xcore.xmirp.xmzp.msky130_fd_pr__pfet_01v8_lvt xcore.xrgcp.xm1.msky130_fd_pr__nfet_01v8_lvt
+    xcore.xrgcn.xm1.msky130_fd_pr__pfet_01v8_lvt}
+check labels_known [expr {[measure::device_labels $paths] eq {mzp rgcp_m1 rgcn_m1}}] [measure::device_labels $paths]
+check labels_no_block [fails {measure::device_labels {xmzp.msky130_fd_pr__pfet_01v8_lvt}} "*no block*"]
+check labels_repeated [fails {measure::device_labels [list [lindex $paths 0] [lindex $paths 0]]} "*repeats*"]
+
+# saturation margin: least |vds| - |vdsat|, whatever sign ngspice gives a PMOS
+check margin_least [near [measure::saturation_margin {0.30 0.25 0.40} {0.10 0.12 0.10}] 0.13 1e-12]
+check margin_least_reversed [near [measure::saturation_margin {0.40 0.25 0.30} {0.10 0.12 0.10}] 0.13 1e-12]
+check margin_pmos_negative [near [measure::saturation_margin {-0.30 -0.25} {-0.10 -0.12}] 0.13 1e-12]
+check margin_triode [near [measure::saturation_margin {0.05 0.30} {0.10 0.10}] -0.05 1e-12]
+check margin_unequal [fails {measure::saturation_margin {0.3 0.2} {0.1}} "*equal*"]
+check margin_empty [fails {measure::saturation_margin {} {}} "*equal*"]
+
+# line band around a settled value of either sign
+lassign [measure::line_band 10e-6 2e-6] lower upper
+check band_positive [expr {[near $lower -2e-6 1e-15] && [near $upper 12e-6 1e-15]}] "$lower $upper"
+lassign [measure::line_band -10e-6 2e-6] lower upper
+check band_negative [expr {[near $lower -12e-6 1e-15] && [near $upper 2e-6 1e-15]}] "$lower $upper"
+
+# band excursion: pulses of +7 above and -3 below a band of -2 to 2, in both orders
+set pulse_time {0 1 2 3 4 5 6}
+set above_first {0 9 0 0 -5 0 0}
+set below_first {0 -5 0 0 9 0 0}
+check excursion_above [near [measure::band_excursion $pulse_time $above_first 0 6 -2 2] 7 1e-12]
+check excursion_above_later [near [measure::band_excursion $pulse_time $below_first 0 6 -2 2] 7 1e-12]
+check excursion_below [near [measure::band_excursion $pulse_time {0 -9 0 0 5 0 0} 0 6 -2 2] 7 1e-12]
+check excursion_below_later [near [measure::band_excursion $pulse_time {0 5 0 0 -9 0 0} 0 6 -2 2] 7 1e-12]
+set inside [measure::band_excursion $pulse_time {0 1 -1 0 1.5 0 0} 0 6 -2 2]
+check excursion_inside_zero [expr {$inside == 0 && [format %.6g $inside] eq "0"}] $inside
+# a window that ends halfway up the pulse sees 4.5, not the peak of 9
+check excursion_window_edge [near [measure::band_excursion $pulse_time $above_first 0 0.5 -2 2] 2.5 1e-12]
+check excursion_outside [fails {measure::band_excursion $pulse_time $above_first 0 7 -2 2} "*outside*"]
+
+# charge outside the band: a triangle to 10 over 0..2 loses 2 to the band, leaving
+# a triangle of height 8 and base 1.6
+check charge_triangle [near [measure::charge_outside {0 1 2 3} {0 10 0 0} 0 3 -2 2] 6.4 1e-12]
+check charge_triangle_negative [near [measure::charge_outside {0 1 2 3} {0 -10 0 0} 0 3 -2 2] 6.4 1e-12]
+check charge_partial_window [near [measure::charge_outside {0 4} {5 5} 1 3 -2 2] 6 1e-12]
+check charge_inside [expr {[measure::charge_outside {0 1 2} {1 -1.5 0} 0 2 -2 2] == 0}]
+check charge_outside_window [fails {measure::charge_outside {0 1} {0 1} 0 2 -2 2} "*outside*"]
+
+# A synthetic wake record in uA and us: PD released at 1.0, a -10 spike inside the
+# 20 ns blank, a settle to 20 with a bump to 25, PD asserted at 5.0, a fall to 0
+# within 4 ns and a bump to 3 at 5.15.
+proc wake_record {scale} {
+    set ts {}
+    set ys {}
+    foreach {t y} {0 0 1.0 0 1.005 0 1.010 -10 1.015 0 1.2 20 1.3 25 1.4 20 2.0 20
+            5.0 20 5.002 20 5.004 0 5.1 0 5.15 3 5.2 0 6.0 0} {
+        lappend ts [expr {$t * 1e-6}]
+        lappend ys [expr {$y * $scale * 1e-6}]
+    }
+    return [list $ts $ys]
+}
+lassign [wake_record 1] wake_time wake_iz
+set line [measure::line_disturbance $wake_time $wake_iz 1e-6 5e-6 6e-6 20e-6 2e-6 20e-9]
+check line_band_release [near [dict get $line band_release] 3e-6 1e-12] [dict get $line band_release]
+check line_charge_release [near [dict get $line charge_release] 3.2e-14 1e-20] [dict get $line charge_release]
+check line_band_entry [near [dict get $line band_entry] 1e-6 1e-12] [dict get $line band_entry]
+check line_charge_entry [near [dict get $line charge_entry] 5.22e-14 1e-20] [dict get $line charge_entry]
+lassign [wake_record -1] wake_time wake_negative
+set mirrored [measure::line_disturbance $wake_time $wake_negative 1e-6 5e-6 6e-6 -20e-6 2e-6 20e-9]
+check line_mirrored [expr {[near [dict get $mirrored band_release] 3e-6 1e-12] && [near [dict get $mirrored band_entry] 1e-6 1e-12]}]
+set wrong_sign [measure::line_disturbance $wake_time $wake_iz 1e-6 5e-6 6e-6 -20e-6 2e-6 20e-9]
+check line_final_sign [near [dict get $wrong_sign band_release] 23e-6 1e-12] [dict get $wrong_sign band_release]
+check line_edges_swapped [fails {measure::line_disturbance $wake_time $wake_iz 5e-6 1e-6 6e-6 20e-6 2e-6 20e-9} "*no span*"]
+
+# The dc and wake figures end to end, through benches/post.tcl on synthetic
+# records written to a scratch folder
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_measure_[pid]]
+file mkdir $scratch
+
+proc post {bench} {
+    set ::env(SIGNOFF_DIR) $::scratch
+    if {[catch {exec [info nameofexecutable] benches/post.tcl $bench 2>@1} output]} {
+        return [list failed $output]
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc write_record {name header rows} {
+    set channel [open [file join $::scratch $name] w]
+    puts $channel " [join $header { }]"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+}
+
+# dc: a bowed transfer with 0.5 uA of offset; pair devices at 0.9 V of margin but
+# ma1 at 0.7 V; a PMOS copy with negative vds and vdsat, least margin 30 mV at -0.2 V
+proc write_dc {with_vdsat} {
+    set devices {xcore.xinput.xma1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xma2.msky130_fd_pr__nfet_01v8_lvt
+        xcore.xinput.xmb1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmb2.msky130_fd_pr__nfet_01v8_lvt
+        xcore.xmirp.xmzp.msky130_fd_pr__pfet_01v8_lvt}
+    set header {time vin iz}
+    foreach device $devices {
+        lappend header "@m.xbench.xdut.xmacro.$device\[vds\]"
+        if {$with_vdsat} {
+            lappend header "@m.xbench.xdut.xmacro.$device\[vdsat\]"
+        }
+    }
+    set rows {}
+    for {set i -2} {$i <= 400} {incr i} {
+        set vin [expr {$i < 0 ? -0.2 : -0.2 + $i * 0.001}]
+        set iz [expr {100e-6 * $vin + 0.5e-6 + 0.2e-6 * ($vin / 0.2) ** 2}]
+        set row [list [expr {($i + 2) * 1e-5}] $vin $iz]
+        foreach {vds vdsat} [list 0.8 0.1 1.0 0.1 1.0 0.1 1.0 0.1 [expr {-0.33 - 0.5 * $vin}] -0.2] {
+            lappend row $vds
+            if {$with_vdsat} {
+                lappend row $vdsat
+            }
+        }
+        lappend rows $row
+    }
+    write_record dc.txt $header $rows
+}
+write_dc 1
+set figures [post dc]
+set squares {}
+for {set i -20} {$i <= 20} {incr i} {
+    lappend squares [expr {($i / 20.0) ** 2}]
+}
+set bow_pct [expr {100.0 * 0.2e-6 * (1.0 - [measure::mean $squares]) / 20e-6}]
+check post_dc_inl [expr {[dict exists $figures inl_pct] && [near [dict get $figures inl_pct] $bow_pct 1e-4]}] $figures
+check post_dc_offset [expr {[dict exists $figures offset_ua] && [near [dict get $figures offset_ua] 0.5 1e-5]}]
+check post_dc_slope [expr {[dict exists $figures slope_us] && [near [dict get $figures slope_us] 100 1e-3]}]
+check post_dc_pair [expr {[dict exists $figures pair_margin_mv] && [near [dict get $figures pair_margin_mv] 700 1e-3]}]
+check post_dc_pmos [expr {[dict exists $figures sat_mzp_mv] && [near [dict get $figures sat_mzp_mv] 30 1e-3]}]
+check post_dc_least [expr {[dict exists $figures sat_margin_mv] && [near [dict get $figures sat_margin_mv] 30 1e-3]}]
+write_dc 0
+check post_dc_no_vdsat [expr {[lindex [post dc] 0] eq "failed"}]
+
+# wake: each sign settles as 1 - exp(-t/tau) from 1.2 us, with a dip or bump before
+# it, and falls to 0 over a few ns after PD entry at 7.001 us. PD is released at 1.001 us.
+proc write_wake {vin tau peak fall} {
+    set final [expr {100e-6 * $vin}]
+    set times {}
+    for {set i 0} {$i <= 4500} {incr i} {
+        lappend times [expr {$i * 2e-9}]
+    }
+    lappend times 1.001e-6 7.001e-6 [expr {7.001e-6 + $fall}]
+    set rows {}
+    foreach t [lsort -real -unique $times] {
+        if {$t < 1e-6} {
+            set pd 1.8
+        } elseif {$t < 1.002e-6} {
+            set pd [expr {1.8 * (1.002e-6 - $t) / 2e-9}]
+        } elseif {$t < 7e-6} {
+            set pd 0.0
+        } elseif {$t < 7.002e-6} {
+            set pd [expr {1.8 * ($t - 7e-6) / 2e-9}]
+        } else {
+            set pd 1.8
+        }
+        if {$t < 1.05e-6 || $t >= 7.001e-6 + $fall} {
+            set iz 0.0
+        } elseif {$t < 1.15e-6} {
+            set iz [expr {$peak * (1.0 - abs($t - 1.1e-6) / 0.05e-6)}]
+        } elseif {$t < 1.2e-6} {
+            set iz 0.0
+        } else {
+            set iz [expr {$final * (1.0 - exp(-($t - 1.2e-6) / $tau))}]
+            if {$t > 7.001e-6} {
+                set iz [expr {$iz * (1.0 - ($t - 7.001e-6) / $fall)}]
+            }
+        }
+        lappend rows [list $t $iz $pd]
+    }
+    write_record wake$vin.txt {time iz pd} $rows
+}
+foreach {case fast slow} {pos_faster 0.2 -0.2 neg_faster -0.2 0.2} {
+    write_wake $fast 0.1e-6 [expr {-5e-6 * $fast / 0.2}] 4e-9
+    write_wake $slow 0.2e-6 [expr {-7e-6 * $slow / 0.2}] 8e-9
+    write_wake 0 0.1e-6 -3e-6 4e-9
+    set figures [post wake]
+    set expected [dict create wake_us [expr {0.199 + 0.2 * log(200)}] band_excursion_ua 5 \
+        edge_charge_pc 0.0648 band_release_zero_ua 1 band_entry_neg_ua 0 charge_release_pos_pc 0]
+    dict set expected wake_[expr {$fast > 0 ? "pos" : "neg"}]_us [expr {0.199 + 0.1 * log(200)}]
+    dict set expected charge_entry_[expr {$fast > 0 ? "pos" : "neg"}]_pc 0.0324
+    set ok 1
+    dict for {name value} $expected {
+        if {![dict exists $figures $name] || ![near [dict get $figures $name] $value 3e-3]} {
+            set ok 0
+        }
+    }
+    check post_wake_$case $ok $figures
+}
+file delete [file join $scratch wake0.txt]
+check post_wake_missing_run [expr {[lindex [post wake] 0] eq "failed"}]
+
+file delete -force $scratch
+
 finish
