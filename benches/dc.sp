@@ -30,7 +30,8 @@ Vterm ZTERM 0 0.9
 set devices = (
 + xcore.xinput.xma1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xma2.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xinput.xmb1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmb2.msky130_fd_pr__nfet_01v8_lvt
-+ xcore.xinput.xmta.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmtb.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xinput.xmta1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmta2.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xinput.xmtb1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmtb2.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xinput.xmf1.msky130_fd_pr__pfet_01v8_lvt xcore.xinput.xmf2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xinput.xmc1.msky130_fd_pr__pfet_01v8_lvt xcore.xinput.xmc2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xinput.xmn1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmn2.msky130_fd_pr__nfet_01v8_lvt
@@ -41,8 +42,12 @@ set devices = (
 + xcore.xmirn.xmnc.msky130_fd_pr__nfet_01v8_lvt xcore.xmirn.xmznc.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xrgcp.xm1.msky130_fd_pr__nfet_01v8_lvt xcore.xrgcp.xm2.msky130_fd_pr__nfet_01v8_lvt
 + xcore.xrgcp.xmt.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xrgcp.xms1.msky130_fd_pr__pfet_01v8_lvt xcore.xrgcp.xms2.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xrgcp.xmc1.msky130_fd_pr__pfet_01v8_lvt xcore.xrgcp.xmc2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xrgcn.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xrgcn.xm2.msky130_fd_pr__pfet_01v8_lvt
 + xcore.xrgcn.xmt.msky130_fd_pr__pfet_01v8_lvt
++ xcore.xrgcn.xms1.msky130_fd_pr__nfet_01v8_lvt xcore.xrgcn.xms2.msky130_fd_pr__nfet_01v8_lvt
++ xcore.xrgcn.xmc1.msky130_fd_pr__nfet_01v8_lvt xcore.xrgcn.xmc2.msky130_fd_pr__nfet_01v8_lvt
 + )
 
 save i(Vsense) v(VIN)

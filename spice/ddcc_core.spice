@@ -6,7 +6,7 @@
 + IBT IBCN IBFN IBCNO IBAP IBF IBCP IBFP IBCPO IBAN
 
 * input stage, compensated from XD
-Xinput VDD VSS Y1 Y2 XS Y3S XD GP GN IBT IBCN IBF IBCP ddcc_input
+Xinput VDD VSS Y1 Y2 XS Y3S XD GP GN IBT IBCN IBF IBCP IBFN IBFP ddcc_input
 
 * floating class-AB control
 Xclass VDD VSS GP GN IBFN IBFP class_ab

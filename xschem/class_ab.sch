@@ -9,7 +9,7 @@ C {iopin.sym} -200 0 0 1 {name=p_VDD lab=VDD}
 N -200 0 1500 0 {}
 C {iopin.sym} -200 800 0 1 {name=p_VSS lab=VSS}
 N -200 800 1500 800 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MPR1 L=1.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MPR1 L=2 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 220 0 0 {name=MPR2 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 220 70 220 0 {}
 N 220 100 220 70 {}
@@ -29,11 +29,12 @@ N -200 320 220 320 {}
 N 220 320 640 320 {}
 N 640 320 640 400 {}
 N 640 400 680 400 {}
-T {VFP stack, replica of Mp at half width} 340 80 0 0 0.2 0.2 {}
+T {VFP stack, Mp replica at quarter width,
+so Mp idles near 20 uA} 340 80 0 0 0.2 0.2 {}
 T {VFP stack, replica of MFP. In weak
 inversion the stack fits 1.62 V} 340 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=MNR2 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 740 0 0 {name=MNR1 L=1.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 740 0 0 {name=MNR1 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 220 770 220 800 {}
 N 220 740 220 770 {}
 N 220 710 220 650 {}
@@ -53,8 +54,8 @@ N 1040 560 1040 400 {}
 N 1040 400 1080 400 {}
 T {VFN stack, replica of MFN. In weak
 inversion the stack fits 1.62 V} 340 600 0 0 0.2 0.2 {}
-T {VFN stack, replica of Mn at half width,
-so Mn idles near 10 uA from 5 uA} 340 720 0 0 0.2 0.2 {}
+T {VFN stack, Mn replica at quarter W/L,
+so Mn idles near 20 uA} 340 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MFP L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 400 0 0 {name=MFN L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 720 370 720 340 {}
@@ -80,3 +81,5 @@ C {capa.sym} 1400 560 0 0 {name=CWGN m=1 value=20f}
 N 1400 530 1400 460 {}
 N 1400 590 1400 800 {}
 T {wire estimates} 1300 140 0 0 0.2 0.2 {}
+T {20 uA of idle current splits the copies more
+linearly, so copy mismatch bends the transfer less} 660 640 0 0 0.2 0.2 {}

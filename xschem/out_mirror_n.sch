@@ -9,8 +9,8 @@ C {iopin.sym} -200 0 0 1 {name=p_VDD lab=VDD}
 N -200 0 1400 0 {}
 C {iopin.sym} -200 700 0 1 {name=p_VSS lab=VSS}
 N -200 700 1400 700 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 260 0 1 {name=MNC L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 480 0 1 {name=MN L=1.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 260 0 1 {name=MNC L=0.5 W=72 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 480 0 1 {name=MN L=5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 600 230 600 160 {}
 N 600 160 -200 160 {}
 C {iopin.sym} -200 160 0 1 {name=p_XD lab=XD}
@@ -23,11 +23,12 @@ N 600 260 500 260 {}
 C {lab_pin.sym} 500 260 0 0 {name=l1 sig_type=std_logic lab=VSS}
 N 640 260 680 260 {}
 C {lab_pin.sym} 680 260 0 1 {name=l2 sig_type=std_logic lab=VCNO}
-T {cascode, low Vdsat for headroom} 280 300 0 0 0.2 0.2 {}
-T {matched to MZN. About 0.12 V Vdsat at 30 uA,
-small GN capacitance for bandwidth} 660 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 260 0 0 {name=MZNC L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 480 0 0 {name=MZN L=1.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+T {cascode, W = 72 for low Vgs
+and Vdsat at V(Z) = 0.6 V} 280 300 0 0 0.2 0.2 {}
+T {100 um2, W/L 4, higher overdrive
+so copy mismatch stays small} 660 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 260 0 0 {name=MZNC L=0.5 W=72 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 480 0 0 {name=MZN L=5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 1000 230 1000 160 {}
 N 1000 160 1400 160 {}
 C {iopin.sym} 1400 160 0 0 {name=p_Z lab=Z}
@@ -38,7 +39,7 @@ N 1000 480 1000 510 {}
 N 1000 510 1000 700 {}
 N 1000 260 1100 260 {}
 C {lab_pin.sym} 1100 260 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {regulated cascode, low Vdsat for Z headroom} 1020 190 0 0 0.2 0.2 {}
+T {regulated cascode, as MNC} 1020 190 0 0 0.2 0.2 {}
 T {as MN} 1040 530 0 0 0.2 0.2 {}
 N 640 480 960 480 {}
 C {ipin.sym} -200 100 0 0 {name=p_GN lab=GN}
@@ -48,24 +49,17 @@ C {ipin.sym} -200 60 0 0 {name=p_CGN lab=CGN}
 N -200 60 900 60 {}
 N 900 60 900 260 {}
 N 900 260 960 260 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MNR L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 220 600 2 0 {name=RCN W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 500 0 0 {name=MNB L=8 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {ipin.sym} -200 440 0 0 {name=p_VCNO lab=VCNO}
 N -200 440 220 440 {}
 N 220 440 220 470 {}
 N 180 500 160 500 {}
 N 160 500 160 440 {}
-N 220 530 220 570 {}
-C {lab_wire.sym} 220 545 0 0 {name=l4 sig_type=std_logic lab=RCN}
-N 220 630 220 700 {}
-N 240 600 240 700 {}
-N 220 500 320 500 {}
-N 320 500 320 700 {}
-T {VCNO diode at the cascode
-current density at 25 uA} -180 480 0 0 0.2 0.2 {}
-T {VCNO replica, drops
-0.25 V at 5 uA} -180 590 0 0 0.2 0.2 {}
-C {capa.sym} 200 220 0 0 {name=CWXD m=1 value=20f}
+N 220 500 220 530 {}
+N 220 530 220 700 {}
+T {wide-swing bias, 1/40 of the copies'
+W/L, so DN tracks Vdsat of MN} -180 560 0 0 0.2 0.2 {}
+C {capa.sym} 200 220 0 0 {name=CWXD m=1 value=30f}
 N 200 190 200 160 {}
 N 200 250 200 270 {}
 C {lab_pin.sym} 200 270 0 1 {name=l5 sig_type=std_logic lab=VSS}

@@ -65,3 +65,43 @@ Cause: under the kit's HSPICE compatibility mode every point of the zout sweep f
 ## Wake-up at ff_hot read as never settling
 
 Cause: the trapezoidal rule rang on the current through the Z sense source into the 2 pF load, so single samples of Iz scattered by about ±0.1 uA at ff_hot while every node of the macro stood still, and the 0.5% band was never met by the raw samples. Fix: Gear integration for every bench ([spice] options in the configuration). This was a simulator setting, not a design fault.
+
+# Corners and mismatch
+
+The entries below were met while closing the corners (including the fourth corner ss_lowres: ss transistors, res and cap low, 1.62 V, -20 °C) and the mismatch runs. Unless a signoff run is named, a figure comes from a scratch run of the whole macro on the kit's models, outside the repository: operating points at vin = -0.2, 0 and +0.2 V with V(Z) near 0.6 and 1.2 V, and a 21-point dc transfer at the nominal code, at the corner named.
+
+## rgc_amp_p's input pair in triode at ss_lowres
+
+Cause: the symmetrical OTA loaded its NMOS pair with lvt PMOS diodes from VDD, so with the inputs 0.25 V below VDD the pair drains sat about 0.8 V below VDD and the pair had 0.03 V of Vds against 0.1 V of Vdsat. The Z-side P cascode was then barely regulated, and ΔIz reached 119.7 nA (`signoff sim signoff/chorus_node.toml zout --corner ss_lowres` on the first cut). Fix: a folded cascode, the NMOS pair into PMOS sources held about 0.23 V below VDD, which leaves the pair about 0.6 V of Vds.
+
+## Mp and Mzp in triode at ss_lowres
+
+Cause: Mp and Mzp (W = 40, L = 1.5 um) had 0.179 V of Vdsat at 30 uA and only 0.166 V of Vsd, margin -13 mV. Fix: W = 120, L = 2 (240 um2), and DP lowered to about 0.27 V below VDD (RCP of 65 um). The least margin of Mp at ss_lowres is 53 mV in the scratch run.
+
+## Fold sources in triode at ff_hot, 1.7 uA of offset
+
+Cause: with the wider Mp, GP sat closer to VDD at ff_hot, and the fold cascode's fixed bias left MF2 at -11 mV of margin. The two fold sources then carried different currents (44.2 and 45.5 uA), which the output read as 1.7 uA of offset at vin = 0. Fix: VCP is now taken from a replica of Mp at its current density (XMPREP) and a cascode replica in its own n-well (XMCR), so the fold tracks Vsg(Mp). The mirror side of the fold was also balanced with a replica of the floating class-AB pair, so both fold branches see the same voltages.
+
+## Cascode current of 27 uA from a slip in the fold ratio
+
+Cause: the fold sources were widened from W = 120 to 200 um without widening their reference, so the fold carried 62 uA and the mirror 27 uA, and the NMOS mirror fell into triode at every corner. Fix: the reference XMFD scaled with them (W = 26 um). This was a sizing slip caught by the margin print.
+
+## rgc_amp_n's PMOS pair in triode at ff_hot
+
+Cause: the margin of the pair's output device is about Vt(PMOS) - Vgs(Mznc), which is negative at ff_hot, so widening the cascode Mznc (W = 24 to 72) only moved it from -65 to -8 mV. Fix: the same folded cascode as the P side, mirrored: the PMOS pair folds into NMOS sinks about 0.23 V above VSS.
+
+## Balanced fold collapsed when the N copies changed density
+
+Cause: the fold mirror XMN1, XMN2 stayed at L = 1 while Mn moved to L = 5 at 20 uA, so GNR fell far below GN and the replica pair XMFNR took the whole branch current in triode. The fold was unbalanced again, with 0.67 uA of offset at ff_hot. Fix: XMN1 and XMN2 at L = 4, near Mn's current density. The scratch offsets at vin = 0 are then 0.000, -0.003, 0.034 and -0.008 uA at tt, ss_cold, ff_hot and ss_lowres.
+
+## DN set too high at ff_hot by a resistor bias
+
+Cause: the N cascode bias was a diode on a fixed resistor, and at ff_hot its drop put DN at 0.61 V, above V(Z) = 0.6 V, so Mznc had no Vds and Iz collapsed at vin = -0.2 V. Fix: a wide-swing bias, one long diode (XMNB, W = 1.8, L = 8 um) at a fortieth of the copies' W/L, so DN tracks Vdsat of Mn.
+
+## An operating point stopped on a model bin at ff_hot
+
+Cause: the class-AB replica XMNR1 drawn as two fingers of W = 2, L = 5 um fell in a bin whose Vsat goes negative at 85 °C, and ngspice's model check stopped the run. Fix: one finger of W = 4 um.
+
+## X-loop phase margin of 54 to 59 degrees after the copies grew
+
+Cause: the larger copies put more capacitance on GP and GN. With 0.45 pF of cascode compensation the X loop kept 53.6 degrees at ss_lowres and 55.5 at ff_hot. Fix: 0.8 pF (XCC1, XCC2 at 20 by 20 um), which gives about 63 degrees in the scratch runs, with the bandwidth still above 12 MHz at ff_hot.
