@@ -6,11 +6,11 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
 CONFIG := signoff/chorus_node.toml
-LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches
+LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches line_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists ctrl sim test check clean
+.PHONY: all netlists ctrl sim test check clean crossings
 
 all: netlists ctrl
 
@@ -42,6 +42,11 @@ test:
 	tclsh tests/test_ctrl_to_spice.tcl
 	tclsh tests/test_trim_code.tcl
 	tclsh tests/test_generated.tcl
+
+# dc, zout, wake and supply at the ends of the supply and temperature ranges, for ss
+# and ff transistors with res and cap low, written up in doc/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl
 
 check: all test
 	signoff run $(CONFIG)

@@ -180,7 +180,9 @@ proc post_wake {} {
         set final [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]
 
         if {$label ne "zero"} {
-            set last [lsearch -bisect -real $time $entry]
+            # The switch between the copies and the line opens while the PD pin
+            # is still rising, so the wake record ends 50 ns before the edge.
+            set last [lsearch -bisect -real $time [expr {$entry - 50e-9}]]
             set settle [measure::settle_time [lrange $time 0 $last] [lrange $iz 0 $last] \
                 $release $final [expr {0.005 * abs($final)}]]
             figure wake_${label}_us [expr {$settle * 1e6}]

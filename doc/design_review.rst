@@ -109,3 +109,123 @@ Review of the revision
      - costs margin
      - none needed: measured well inside 300 uA
      - idd_active: 155.5 uA at tt
+
+Review of the first cut and of its repairs
+------------------------------------------
+
+The first cut was run at the three corners, at seven crossings, over 30 fixed-seed mismatch samples and through mode changes, and the proposed repairs were reviewed by hand against the circuit as built. Figures in the last column come from ``signoff run signoff/chorus_node.toml`` on the schematic at the four corners tt, ss_cold, ff_hot and ss_lowres (ss transistors, res and cap low, 1.62 V, -20 C), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - 11: after PD release the copies conduct before the loops settle, so the line sees -58 uA (ss_cold) and +52 uA (ff_hot) for about 0.3 us
+     - blocks the duty-cycled use
+     - line switch: ZI held at VREF through a timed hold, then joined to Z by one series gate; on entry the gate opens straight from EN. The long excursion is gone, but a spike of about 1 ns remains at the connection (see finding 17)
+     - wake_line_band: 88.8 (tt), 89.6 (ss_cold), 14.7 (ff_hot), 129.9 uA (ss_lowres), open, listed; wake_edge_charge: 0.027 pC at worst, met
+   * - 12: at ss, res and cap low, 1.62 V, -20 C the P copies and rgc_amp_p's pair run in triode, zout 119.7 nA
+     - blocks zout and INL
+     - ss_lowres is a fourth corner; Mp and Mzp at W/L 60 and 240 um2 with DP 0.27 V below VDD; rgc_amp_p a folded cascode; the dc bench prints every device's saturation margin
+     - headroom row: 84.8 (tt), 63.1 (ss_cold), 40.1 (ff_hot), 52.8 mV (ss_lowres); zout 6.6 nA and inl 0.24% at ss_lowres
+   * - 13: mismatch bends the transfer, INL up to 2.65% at tt, 26 of 30 samples outside
+     - blocks INL in production
+     - pairs degenerated to a half steer, balanced fold, copies at 240 and 100 um2 with 20 uA idle; the budget below
+     - inl_mismatch: 0.46% worst of 30 at tt (met); 0.84% at ss_cold (open, see finding 22)
+   * - 14: 12.5 nA of line leakage in PD at ff_hot through the off P copy
+     - blocks pd_line_free
+     - the line switch's series gate is off in PD with ZI clamped to VREF, so Z meets only its off junctions
+     - pd_line_free: 0.0020 nA at ff_hot, at most 0.0020 nA at every corner
+   * - 15: 0.59 uA of systematic offset at ff_hot
+     - costs margin
+     - caused by the squeezed fold cascode (finding 18) and the unequal voltages on the two fold branches; removed by the VCP replica and the balanced fold
+     - dc bench offset_ua at vin = 0: 0.0002 (tt), -0.003 (ss_cold), 0.033 (ff_hot), -0.009 uA (ss_lowres)
+   * - 16: schematics were grids of labelled devices
+     - blocks review
+     - every leaf redrawn with wires; the nine netlists compared as device sets before and after, all identical
+     - commit "Leaves drawn as wired schematics, netlists unchanged"
+   * - 17: a delayed Z connection alone leaves the amplifiers saturated, and the line sees -Iq for 5 to 25 ns
+     - blocks the band row
+     - the copies settle with current into VREF through the clamp, and one series gate joins ZI to Z. The remaining 1 ns spike comes from ZI being held at VREF, not at V(Z); three attempts to slow the handover made it worse (doc/failures.md)
+     - wake_line_band open, listed with its best figure
+   * - 18: the wider Mp squeezes the fold cascode at ff_hot
+     - blocks INL at ff_hot
+     - VCP from a replica of Mp (XMPREP) and a cascode replica in its own n-well (XMCR)
+     - headroom row at ff_hot: 40.1 mV, set by the fold sources; inl 0.05% at ff_hot
+   * - 19: degeneration and larger copies cut the loop's crossover and the bandwidth
+     - blocks bandwidth at ss_cold
+     - half steer only (pair Gm about 70 uS), tails at 30 uA a pair, compensation raised to 0.8 pF for phase margin
+     - bandwidth: 17.7 (tt), 16.7 (ss_cold), 12.7 (ff_hot), 20.6 MHz (ss_lowres); x_loop_stability at least 62.8 degrees
+   * - 20: split tails under degeneration lose their Vds at ss_cold
+     - blocks INL at ss_cold
+     - pairs at W/L 12, tails W = 48, L = 4 (Vdsat about 0.1 V), each pair's p-well on its resistor's centre tap
+     - dc bench sat_mta1_mv and the other tails, inside the headroom row; pair_margin_mv at least 433 mV
+   * - 21: rgc_amp_p has no input stage that works at 1.62 V
+     - blocks zout at ss_cold
+     - NMOS pair folded into lvt PMOS sources 0.23 V below VDD; rgc_amp_n folded the same way, because its PMOS pair fell into triode at ff_hot
+     - zout: 2.8 (tt), 4.7 (ss_cold), 2.1 (ff_hot), 6.6 nA (ss_lowres); zp and zn margins at least 75.9 degrees
+   * - 22: at ss_cold every one of 30 samples misses 0.5% INL, worst 14%
+     - blocks INL in production
+     - the same repairs as finding 13; the slow cold corner is still the hardest, three attempts recorded
+     - inl_mismatch at ss_cold: 0.84% worst, 9 of 30 outside (open, listed)
+
+INL and offset budget
+---------------------
+
+Each term was found by perturbing one device of the nominal circuit by the amount shown and running the dc transfer at tt (scratch runs of the whole macro, 21 points, outside the repository). The nominal circuit gives 0.129% INL (even part 0.120%) and 0.000 uA of offset at tt. A term moves the even part of INL by the amount in the third column, up or down with the sign of the mismatch, so terms of opposite sign cancel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Perturbation
+     - Change of the even INL part
+     - Offset
+   * - fold source MF1
+     - +1% width (0.36 uA)
+     - -0.113%
+     - +0.50 uA
+   * - fold node
+     - 0.1 uA injected
+     - +0.031%
+     - -0.14 uA
+   * - fold mirror MN1
+     - +1% width
+     - +0.025%
+     - -0.12 uA
+   * - Z-side P copy Mzp
+     - +1% width
+     - -0.111%
+     - +0.25 uA
+   * - Z-side N copy Mzn
+     - +1% width
+     - +0.111%
+     - -0.25 uA
+   * - tail MTA1
+     - +1% width
+     - 0.000%
+     - +0.14 uA
+   * - pair device MA1
+     - +1% width
+     - +0.001%
+     - +0.06 uA
+   * - pair A
+     - 1 mV offset
+     - -0.001%
+     - +0.10 uA
+   * - degeneration resistor RA1
+     - +1% length
+     - -0.003%
+     - 0.00 uA
+   * - rgc_amp_p input
+     - 1 mV offset
+     - -0.012%
+     - +0.005 uA
+   * - rgc_amp_n input
+     - 1 mV offset
+     - -0.005%
+     - +0.003 uA
+
+The fold sources and the Z-side copies set the INL under mismatch, and the fold sources most of the offset. Pair offsets and pair gain mismatch enter only as offset, because both pairs see the same signal.

@@ -14,11 +14,12 @@ Xctrl VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN EN_N
 + SEL_N16 SEL_N17 SEL_N18 SEL_N19 SEL_N20 SEL_N21 SEL_N22 SEL_N23
 + SEL_N24 SEL_N25 SEL_N26 SEL_N27 SEL_N28 SEL_N29 SEL_N30 SEL_N31 chorus_ctrl
 
-* bias currents; the sixth source and sink are spares, held by their power-down parks
+* bias currents. The sixth sink times the line switch's hold, and the sixth source
+* is a spare held by its power-down park.
 Xbias VDD VSS EN EN_N IBT IBCN IBFN IBCNO IBAP ISRC_SPARE IBF IBCP IBFP IBCPO IBAN ISNK_SPARE bias_gen
 
 * conveyor core
-Xcore VDD VSS Y1 Y2 Y3S XS XD Z GP GN CGP CGP_AMP CGN CGN_AMP
+Xcore VDD VSS Y1 Y2 Y3S XS XD ZI GP GN CGP CGP_AMP CGN CGN_AMP
 + IBT IBCN IBFN IBCNO IBAP IBF IBCP IBFP IBCPO IBAN ddcc_core
 
 * trimmed Rx with Kelvin taps
@@ -30,6 +31,9 @@ Xrx XD VREF Y3S VSS
 
 * power-down clamps and parks
 Xpd VDD VSS VREF EN EN_N XD GP GN CGP CGN pd_switches
+
+* line switch between the Z copies and the line
+Xline VDD VSS VREF EN EN_N ISNK_SPARE ZI Z line_switch
 .ends chorus_open
 
 .subckt chorus_node VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4

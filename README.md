@@ -2,22 +2,28 @@
 
 chorus-node is a SKY130 hard macro that turns a signed analog activation into a current on a shared summing line. It is a CMOS differential difference current conveyor (DDCC): the loop forces V(X) − V(Y3) = V(Y1) − V(Y2) across a trimmed res_high_po resistor Rx, and copies of the X-side output current drive the Z pin, so Iz = vin/Rx with vin = V(Y1) − V(Y2). A 5-bit code trims the transconductance to 100 µS, and PD powers the macro down to leakage with Z left high-impedance, so a sleeping row does not load the line.
 
-The output copies use regulated (active-feedback) cascodes: an amplifier holds each Z-side copy's inner drain at the voltage of its X-side twin, so Iz = Ix over the whole 0.6 to 1.2 V range of the line.
+The output copies use regulated (active-feedback) cascodes: an amplifier holds each Z-side copy's inner drain at the voltage of its X-side twin, so Iz = Ix over the whole 0.6 to 1.2 V range of the line. Both input pairs are degenerated to about a half steer at full scale and the fold is balanced, so mismatch in the fold or the copies shifts the transfer more than it bends it.
+
+The Z-side copies do not drive the pin directly. They join at an inner node ZI, and a line switch holds ZI at VREF in power-down and for a timed hold after PD is released. During the hold the copies already carry their current, which flows into VREF, so the X loop and both regulated cascodes settle with current before the line sees anything. After the hold a series gate joins ZI to Z. On PD entry the series gate opens straight from the enable, and the clamp and parks follow. In power-down Z meets only the off series gate, so a sleeping row leaves the line free.
 
 ## Block diagram
 
 ```
  TRIM[4:0] ─► chorus_ctrl ─SEL_N[31:0]──────────────────────────────┐
- PD ───────►  (kit cells) ─EN, EN_N─► bias_gen, pd_switches          │
+ PD ───────►  (kit cells) ─EN, EN_N─► bias_gen, pd_switches,         │
+                                      line_switch                    │
               bias_gen ─5 µA lines─► every core block                ▼
                                                                 ┌──────────┐
  Y1, Y2 ─►┌─────────────┐ GP ┌──────────────┐                   │ rx_trim  │
  Y3S ────►│ ddcc_input  │───►│ out_mirror_p │─── XD ───────────►│ R_main + │──► VREF
- XS ─────►│ two lvt     │    │ + rgc_amp_p  │                   │ 31 taps, │
-          │ pairs,      │ GN │ out_mirror_n │─── Z (line)       │ Kelvin   │──► Y3S
-          │ folded      │───►│ + rgc_amp_n  │                   └──────────┘
-          └─────────────┘    └──────────────┘
-             class_ab: floating lvt pair between GP and GN
+ XS ─────►│ degenerated │    │ + rgc_amp_p  │                   │ 31 taps, │
+          │ lvt pairs,  │ GN │ out_mirror_n │─── ZI ──┐         │ Kelvin   │──► Y3S
+          │ folded      │───►│ + rgc_amp_n  │         │         └──────────┘
+          └─────────────┘    └──────────────┘   ┌─────▼──────┐
+             class_ab: floating lvt pair        │ line_switch │── Z (line)
+             between GP and GN                  │ clamp to    │
+                                                │ VREF, hold  │
+                                                └─────────────┘
              pd_switches: XD to VREF, GP and CGP to VDD, GN and CGN to VSS in power-down
 ```
 
@@ -36,29 +42,40 @@ ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mir
 
 ## Results
 
-Figures from `signoff run signoff/chorus_node.toml` on the schematic, at tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C) and ff_hot (ff, res and cap low, 1.98 V, 85 °C), with every block on transistors and chorus_ctrl as kit standard cells. The run writes the same table to build/signoff/chorus_node/spec/table.md. Nothing is drawn or extracted yet.
+Figures from `signoff run signoff/chorus_node.toml` on the schematic at four corners: tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). Every block is on transistors and chorus_ctrl is kit standard cells. The run writes the same figures to build/signoff/chorus_node/spec/table.md and values.csv. Nothing is drawn or extracted yet, so there are no extracted figures.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.54% | 0.37% | 0.37% | met |
-| INL over ±0.2 V | ≤ 0.5% | 0.18% | 0.51% | 0.43% | missed at ss_cold |
-| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 7.2 nA | 54.5 nA | 17.4 nA | missed at ss_cold |
-| −3 dB bandwidth | ≥ 10 MHz | 63.7 MHz | 57.0 MHz | 60.2 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 0.41 µs | 1.01 µs | 0.32 µs | met |
-| Active supply current | ≤ 300 µA at tt | 155.5 µA | | | met |
-| Power-down supply current | ≤ 500 nA at ff_hot | | | 92.7 nA | met |
-| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.46 µS | 90.39 µS | 110.56 µS | met |
-| X-loop phase margin | ≥ 60° | 64.3° | 64.0° | 64.1° | met |
-| P-side regulated-cascode margin | ≥ 45° | 64.9° | 73.1° | 61.4° | met |
-| N-side regulated-cascode margin | ≥ 45° | 85.2° | 84.9° | 96.3° | met |
-| Bias start-up | ≤ 1 µs | 0.43 µs | 0.48 µs | 0.41 µs | met |
-| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.85 to +2.04 µA | | | missed |
-| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.29% | 3.36% | 3.99% | missed |
-| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 2.65% worst, 4 of 30 meet it | | | missed |
-| Z current in power-down (project row) | ≤ 10 nA | 0.07 nA | 0.003 nA | 12.5 nA | missed at ff_hot |
-| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.004 mV | 0.005 mV | 0.07 mV | met |
+| Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
+|---|---|---|---|---|---|---|
+| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.55% | 0.59% | 0.47% | 0.24% | met |
+| INL over ±0.2 V | ≤ 0.5% | 0.13% | 0.23% | 0.05% | 0.24% | met |
+| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 nA | 4.7 nA | 2.1 nA | 6.6 nA | met |
+| −3 dB bandwidth | ≥ 10 MHz | 17.7 MHz | 16.7 MHz | 12.7 MHz | 20.6 MHz | met |
+| Wake-up to 0.5% | ≤ 2 µs | 1.17 µs | 1.69 µs | 0.80 µs | 1.09 µs | met |
+| Active supply current | ≤ 300 µA at tt | 231.2 µA | | | | met |
+| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.1 nA | | met |
+| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.45 µS | 89.74 µS | 111.9 µS | 119.3 µS | met |
+| X-loop phase margin | ≥ 60° | 66.4° | 68.6° | 64.2° | 62.8° | met |
+| P-side regulated-cascode margin | ≥ 45° | 80.1° | 80.6° | 78.9° | 77.6° | met |
+| N-side regulated-cascode margin | ≥ 45° | 78.2° | 80.5° | 75.9° | 77.5° | met |
+| Bias start-up | ≤ 1 µs | 0.41 µs | 0.58 µs | 0.32 µs | 0.52 µs | met |
+| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.54 to +1.52 µA | | | | missed |
+| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.01% | 3.14% | 2.94% | 2.76% | missed |
+| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.46% worst | 0.84% worst, 9 outside | | | missed at ss_cold |
+| Z current in power-down (project row) | ≤ 10 nA | 0.0006 nA | 0.0008 nA | 0.0020 nA | 0.0008 nA | met |
+| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 mV | 0.007 mV | 0.063 mV | 0.006 mV | met |
+| Least saturation margin in the core (project row) | ≥ 0 mV | 84.8 mV | 63.1 mV | 40.1 mV | 52.8 mV | met |
+| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 88.8 µA | 89.6 µA | 14.7 µA | 129.9 µA | missed |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.009 pC | 0.008 pC | 0.027 pC | 0.012 pC | met |
 
-The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the layout, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
+The same band is held on the top, supply and startup benches, and is missed there for the same reason (47.8 µA at worst). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
+
+The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres. The dc bench also prints the nominal offset at vin = 0: 0.0002 µA at tt, −0.003 at ss_cold, 0.033 at ff_hot and −0.009 at ss_lowres.
+
+The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors. doc/crossings.md holds every figure, written by `make crossings`.
+
+While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
+
+The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the layout of ddcc_core, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Use
 
@@ -76,11 +93,11 @@ The tests, which build everything from source, run the project's own tests and `
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the nine leaf cells with their symbols |
+| xschem/ | the ten leaf cells with their symbols |
 | spice/ | ddcc_core and chorus_node, the levels above the leaves |
 | rtl/ | chorus_ctrl, the decoder and power-down logic |
-| scripts/ | synthesis of chorus_ctrl, its SPICE conversion, and the generator of rx_trim |
+| scripts/ | synthesis of chorus_ctrl, its SPICE conversion, the generator of rx_trim, and the crossings runner |
 | benches/ | the ngspice decks, their measurements in Tcl and the trim command |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, the trim arithmetic, the conversion and the generated schematic, and the planted fault |
-| doc/ | the design review table and the design failures met so far |
+| doc/ | the design review table, the design failures met so far, and the crossings table |

@@ -105,3 +105,33 @@ Cause: the class-AB replica XMNR1 drawn as two fingers of W = 2, L = 5 um fell i
 ## X-loop phase margin of 54 to 59 degrees after the copies grew
 
 Cause: the larger copies put more capacitance on GP and GN. With 0.45 pF of cascode compensation the X loop kept 53.6 degrees at ss_lowres and 55.5 at ff_hot. Fix: 0.8 pF (XCC1, XCC2 at 20 by 20 um), which gives about 63 degrees in the scratch runs, with the bandwidth still above 12 MHz at ff_hot.
+
+## INL under mismatch at ss_cold above 0.5%, three attempts
+
+Over the 30 fixed-seed samples of the dc bench at ss_cold the transfer still bends by more than 0.5% in some parts. Perturbing one device at a time at ss_cold (scratch runs) shows where it comes from: 1% more width in one fold source moves the even part of INL by 0.15% (and the offset by 0.37 uA), 1% in either Z-side copy by 0.115%, and 0.1 uA injected into a fold node by 0.057%. The fold is twice as sensitive at ss_cold as at tt, because the lower tail current leaves the pairs more steered at full scale.
+
+| Attempt | Worst of 30 at ss_cold | Run |
+|---|---|---|
+| first cut, undegenerated pairs, copies of 60 and 30 um2 | 14.0%, all 30 outside | the review of the first cut |
+| degenerated pairs, balanced fold, VCP tracking Mp, copies of 240 and 100 um2 at 20 uA idle | 0.84%, 9 outside | `signoff run signoff/chorus_node.toml`, row inl_mismatch |
+| the same with 28 uA idle current in the copies | 0.72% on the sample that gave 0.66% above | scratch, taken back |
+| the same with twice the degeneration (32 kOhm) and 0.55 pF compensation | 0.80%, 2 of 30 outside, but 7.5 MHz of bandwidth at ff_hot | scratch, taken back |
+
+The row stays open at ss_cold with 0.84%. At tt every sample is inside (0.46% worst). The next step is the fold itself: longer fold sources at lower current density, or a fold current that no longer carries the whole tail current.
+
+## A current spike on the line when the line switch connects, three attempts
+
+The line switch holds ZI at VREF through the hold after PD release and then joins ZI to Z, break before make. In the gap the copies' current slews ZI, and when the series gate closes, ZI's charge and the difference between VREF and V(Z) flow into the line in about 1 ns. `signoff run signoff/chorus_node.toml` gives 129.9 uA outside the band at ss_lowres (88.8 at tt) on the wake bench. The charge is small (at most 0.027 pC in the first 20 ns, limit 0.1 pC), but the band row holds every instant.
+
+| Attempt | Worst excursion outside the band | Run |
+|---|---|---|
+| first cut, every park released at once | -58 uA for about 0.3 us at ss_cold | the review of the first cut |
+| line switch with a timed hold, ZI clamped to VREF | 89.6 uA at ss_cold, about 1 ns | `signoff sim signoff/chorus_node.toml wake --corner ss_cold` |
+| series gate driven slowly (L = 8 um drivers on its gates) | 36.6 uA, ZI slewing to 1.46 V in the longer gap | scratch wake deck at ss_cold, vin = +0.2 V, taken back |
+| clamp released slowly as well | 53.5 uA | scratch, taken back |
+
+The rows wake_line_band, top_line_band, supply_line_band and startup_line_band stay open. Slowing the handover cannot help: with a gap the copies' current slews ZI, and with an overlap VREF drives the line through both switches. The fix still open is to hold ZI at the line's own voltage during the hold, with a buffer from Z, so that nothing moves when the series gate closes.
+
+## The wake figure caught the start of PD entry
+
+Cause: at ff_hot the series gate opens while the PD pin is still rising, so the last sample before the pin's half-way crossing already lay outside the 0.5% band and the wake figure failed as never settling. Fix: the wake record ends 50 ns before PD entry. This was a bench fault, not a design fault.
