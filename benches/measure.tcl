@@ -113,12 +113,12 @@ proc measure::value_at {xs ys x} {
     error "x = $x lies outside the data"
 }
 
-# Mean of y over [from, to] by the trapezoid rule.
-proc measure::window_mean {ts ys from to} {
+# Pieces of a piecewise-linear record inside [from, to], as {ya yb width} each.
+proc measure::clip {ts ys from to} {
     if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
         error "window $from to $to lies outside the data"
     }
-    set area 0.0
+    set pieces {}
     foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
             y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
         set a [expr {max($t0, $from)}]
@@ -126,9 +126,18 @@ proc measure::window_mean {ts ys from to} {
         if {$b <= $a} {
             continue
         }
-        set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
-        set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
-        set area [expr {$area + ($ya + $yb) / 2.0 * ($b - $a)}]
+        lappend pieces [list [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}] \
+            [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}] [expr {$b - $a}]]
+    }
+    return $pieces
+}
+
+# Mean of y over [from, to] by the trapezoid rule.
+proc measure::window_mean {ts ys from to} {
+    set area 0.0
+    foreach piece [clip $ts $ys $from $to] {
+        lassign $piece ya yb width
+        set area [expr {$area + ($ya + $yb) / 2.0 * $width}]
     }
     return [expr {$area / ($to - $from)}]
 }
@@ -345,21 +354,11 @@ proc measure::band_excursion {ts ys from to lower upper} {
 # Integral over [from, to] of the distance of y outside [lower, upper], exact for
 # a piecewise-linear record.
 proc measure::charge_outside {ts ys from to lower upper} {
-    if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
-        error "window $from to $to lies outside the data"
-    }
     set total 0.0
-    foreach t0 [lrange $ts 0 end-1] t1 [lrange $ts 1 end] \
-            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
-        set a [expr {max($t0, $from)}]
-        set b [expr {min($t1, $to)}]
-        if {$b <= $a} {
-            continue
-        }
-        set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
-        set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
-        set total [expr {$total + [excess_area $ya $yb [expr {$b - $a}] $upper] \
-            + [excess_area [expr {-$ya}] [expr {-$yb}] [expr {$b - $a}] [expr {-$lower}]]}]
+    foreach piece [clip $ts $ys $from $to] {
+        lassign $piece ya yb width
+        set total [expr {$total + [excess_area $ya $yb $width $upper] \
+            + [excess_area [expr {-$ya}] [expr {-$yb}] $width [expr {-$lower}]]}]
     }
     return $total
 }

@@ -165,6 +165,14 @@ proc post_ac {} {
 # value, the mean of the last 0.5 us before PD entry, at either sign of full scale.
 # The line: Iz outside its band from 20 ns after each PD edge on, and the charge
 # outside it within those 20 ns, at every vin.
+# PD release and entry on the pin, and the settled Iz over the last 0.5 us before entry
+proc pd_edges {time pd iz} {
+    set level [expr {[lindex $pd 0] / 2.0}]
+    set release [measure::crossing $time $pd $level]
+    set entry [measure::crossing_after $time $pd $level $release]
+    return [list $release $entry [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]]
+}
+
 proc post_wake {} {
     set worst_wake 0.0
     set worst_band 0.0
@@ -174,10 +182,7 @@ proc post_wake {} {
         set time [dict get $wave time]
         set iz [dict get $wave iz]
         set pd [dict get $wave pd]
-        set level [expr {[lindex $pd 0] / 2.0}]
-        set release [measure::crossing $time $pd $level]
-        set entry [measure::crossing_after $time $pd $level $release]
-        set final [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]
+        lassign [pd_edges $time $pd $iz] release entry final
 
         if {$label ne "zero"} {
             # The switch between the copies and the line opens while the PD pin
@@ -232,10 +237,7 @@ proc post_supply {} {
     # the line from PD release, and from PD entry until the termination moves at 16 us
     set iz [dict get $wave iz]
     set pd [dict get $wave pd]
-    set level [expr {[lindex $pd 0] / 2.0}]
-    set release [measure::crossing $time $pd $level]
-    set entry [measure::crossing_after $time $pd $level $release]
-    set final [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]
+    lassign [pd_edges $time $pd $iz] release entry final
     set line [measure::line_disturbance $time $iz $release $entry 16e-6 $final $::band_margin $::blank]
     line_figures [dict get $line band_release] [dict get $line band_entry]
 }
