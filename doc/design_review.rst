@@ -229,3 +229,46 @@ Each term was found by perturbing one device of the nominal circuit by the amoun
      - +0.003 uA
 
 The fold sources and the Z-side copies set the INL under mismatch, and the fold sources most of the offset. Pair offsets and pair gain mismatch enter only as offset, because both pairs see the same signal.
+
+Review of the corners revision
+------------------------------
+
+The revised core and the line switch were written up as a plan and read by a reviewer who had no part in them and got only the specification and that plan. The reviewer worked cases by hand and with short device runs of its own, not with the project's benches. The figures in the last column come from ``signoff run signoff/chorus_node.toml`` at the four corners, or from ``make crossings`` where a crossing is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - the degenerated pairs (Gm about 70 uS) pass a fold imbalance to Iz at 1.4 times; offset sigma about 0.66 uA at tt, so 3 sigma is about 2 uA
+     - misses the stretch offset row
+     - none yet: less degeneration would bring back the INL under mismatch; the fold sources are the term to improve
+     - offset row: -1.54 to +1.52 uA at tt (stretch, listed)
+   * - the hold timer at ss_cold (cap high, timer current low) plus bias start-up may pass 2 us
+     - may block the wake row
+     - none: the hold is set to outlast the loops' settling at ss_cold (about 1 us); measured it leaves 0.3 us
+     - wake row: 1.69 us at ss_cold, 1.17 at tt, 0.80 at ff_hot, 1.09 at ss_lowres
+   * - the series gate joins ZI at VREF to Z at the line's voltage, a spike of about 1 ns
+     - blocks the line-band rows
+     - the remedy proposed (a wider time allowance for the charge) would ease a row, so it is not taken; ZI must be held at the line's voltage instead
+     - wake_line_band open, 129.9 uA at ss_lowres (listed)
+   * - at 1.62 V and 85 C the drop below VDD to DP grows and the P cascodes fall into triode
+     - costs margin
+     - a wide-swing bias was tried and taken back (doc/failures.md); listed as a crossing
+     - crossings: least margin -62 mV (ff, 1.62 V, 85 C), INL 0.04%, ΔIz 8.6 nA there
+   * - MPREP runs at less than Mp's current density, and the fold cascodes' wells were not stated
+     - wording
+     - the fold cascodes' wells are on VDD; the replica is sized by simulation, not by density
+     - headroom row: fold devices at least 40.1 mV at ff_hot
+   * - the N-side class-AB replica is a fifth of Mn's W/L, not a quarter, so the idle currents differ
+     - cosmetic
+     - the schematic's note says a fifth; the idle current is about 25 uA at tt
+     - supply bench iq_n_ua
+   * - the compensation value did not say whether 0.8 pF is each capacitor or the sum
+     - cosmetic
+     - it is each (XCC1 and XCC2, 20 by 20 um)
+     - x_loop_stability: at least 62.8 degrees
+
+The reviewer found sound: the clamp's capacity during the hold, the series gate's drop (at most 21 mV) and its off state, the power-down current (130 to 210 nA estimated against 116 nA measured), the supply current (232 to 247 uA estimated against 231 uA measured), the N side's compliance at 0.6 V, and the amplifiers' ranges. It did not check the regulated-cascode loops' stability, transients of start-up and power-down, the trim window or a mismatch run.

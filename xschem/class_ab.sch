@@ -30,7 +30,7 @@ N 220 320 640 320 {}
 N 640 320 640 400 {}
 N 640 400 680 400 {}
 T {VFP stack, Mp replica at quarter width,
-so Mp idles near 20 uA} 340 80 0 0 0.2 0.2 {}
+so Mp idles near 20 to 25 uA} 340 80 0 0 0.2 0.2 {}
 T {VFP stack, replica of MFP. In weak
 inversion the stack fits 1.62 V} 340 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=MNR2 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
@@ -54,8 +54,8 @@ N 1040 560 1040 400 {}
 N 1040 400 1080 400 {}
 T {VFN stack, replica of MFN. In weak
 inversion the stack fits 1.62 V} 340 600 0 0 0.2 0.2 {}
-T {VFN stack, Mn replica at quarter W/L,
-so Mn idles near 20 uA} 340 720 0 0 0.2 0.2 {}
+T {VFN stack, Mn replica at a fifth of its W/L,
+so Mn idles near 25 uA at tt} 340 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MFP L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 400 0 0 {name=MFN L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 720 370 720 340 {}

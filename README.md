@@ -71,7 +71,7 @@ The same band is held on the top, supply and startup benches, and is missed ther
 
 The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres. The dc bench also prints the nominal offset at vin = 0: 0.0002 µA at tt, −0.003 at ss_cold, 0.033 at ff_hot and −0.009 at ss_lowres.
 
-The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors. doc/crossings.md holds every figure, written by `make crossings`.
+The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band, but at 1.62 V and 85 °C the P cascodes run in triode at +0.2 V (least margin −62 mV with ff transistors), which is listed.
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 

@@ -135,3 +135,7 @@ The rows wake_line_band, top_line_band, supply_line_band and startup_line_band s
 ## The wake figure caught the start of PD entry
 
 Cause: at ff_hot the series gate opens while the PD pin is still rising, so the last sample before the pin's half-way crossing already lay outside the 0.5% band and the wake figure failed as never settling. Fix: the wake record ends 50 ns before PD entry. This was a bench fault, not a design fault.
+
+## P-side cascodes in triode at 1.62 V and 85 °C
+
+Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -25 mV (ss) at 1.62 V and 85 °C, in the X-side and Z-side P cascodes at +0.2 V. DP is set by 5 uA in 65 um of res_high_po, and the drop grows with temperature while VDD - XD is only 0.41 V. INL (0.04%) and ΔIz (8.6 nA) still meet their limits there, because the regulated loop holds the Z-side drain. One attempt was taken back: a wide-swing PMOS diode in place of the resistor (W = 26, L = 8 um) gave positive margins everywhere but only 4 to 13 mV at every corner, against 53 mV at ss_lowres with the resistor, which the mismatch run at ss_cold needs more. The crossing stays listed in signoff/pending.
