@@ -48,8 +48,24 @@ test:
 crossings: all
 	tclsh scripts/crossings.tcl
 
-check: all test
+# ddcc_core layout, and its LVS schematic without the CW wire estimates
+CORE_LEAVES := ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n
+.PHONY: layout
+
+layout: build/layout/ddcc_core.gds build/layout/ddcc_core_lvs.spice
+
+build/layout/ddcc_core.gds: layout/ddcc_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ddcc_core.tcl </dev/null
+
+build/layout/ddcc_core_lvs.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/ddcc_core.spice
+	@mkdir -p $(@D)
+	grep -hiv '^CW' $^ > $@
+
+# every configuration in signoff/, the macro first, then the drawn core
+check: all layout test
 	signoff run $(CONFIG)
+	signoff run signoff/ddcc_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -42,7 +42,7 @@ ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mir
 
 ## Results
 
-Figures from `signoff run signoff/chorus_node.toml` on the schematic at four corners: tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). Every block is on transistors and chorus_ctrl is kit standard cells. The run writes the same figures to build/signoff/chorus_node/spec/table.md and values.csv. Nothing is drawn or extracted yet, so there are no extracted figures.
+Figures from `signoff run signoff/chorus_node.toml` on the schematic at four corners: tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). Every block is on transistors and chorus_ctrl is kit standard cells. The run writes the same figures to build/signoff/chorus_node/spec/table.md and values.csv. These figures are all on the schematic core; the extracted core is judged by its own configuration (below).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,9 @@ The shortest benches were also run at the crossings of the supply and temperatur
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the layout of ddcc_core, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 449 × 112 µm (50,452 µm²). `signoff run signoff/ddcc_core.toml` finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS (79 devices, 24 ports). With the core extracted (capacitance only) and the other blocks on their schematics, the ac bench gives 12.1 MHz at tt, 6.7 MHz at ss_cold and 8.8 MHz at ff_hot, against 17.7, 16.7 and 12.7 MHz on the schematic core, and the extracted X loop keeps only 48° of phase margin at ss_cold, so core_bandwidth is missed and listed. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
+
+The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Use
 
@@ -83,11 +85,11 @@ The main job, the whole macro at tt (Gm, wake-up time and supply current):
 
     make sim
 
-The tests, which build everything from source, run the project's own tests and `signoff run` on the configuration in signoff/, then print signoff/pending:
+The tests, which build everything from source (the core's layout too), run the project's own tests and `signoff run` on both configurations in signoff/, then print signoff/pending:
 
     make check
 
-`signoff` is a required tool: it is the project's sign-off and is installed on the project's machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The build also needs ngspice, xschem, Yosys, Tcl and the SKY130 kit under $PDK_ROOT.
+`signoff` is a required tool: it is the project's sign-off and is installed on the project's machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The build also needs ngspice, xschem, Yosys, Magic, Tcl and the SKY130 kit under $PDK_ROOT.
 
 ## Layout of the repository
 
@@ -95,9 +97,10 @@ The tests, which build everything from source, run the project's own tests and `
 |---|---|
 | xschem/ | the ten leaf cells with their symbols |
 | spice/ | ddcc_core and chorus_node, the levels above the leaves |
+| layout/ | the Magic script that draws ddcc_core |
 | rtl/ | chorus_ctrl, the decoder and power-down logic |
 | scripts/ | synthesis of chorus_ctrl, its SPICE conversion, the generator of rx_trim, and the crossings runner |
 | benches/ | the ngspice decks, their measurements in Tcl and the trim command |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | tests/ | tests of the measurements, the trim arithmetic, the conversion and the generated schematic, and the planted fault |
 | doc/ | the design review table, the design failures met so far, and the crossings table |
