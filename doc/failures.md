@@ -139,3 +139,7 @@ Cause: at ff_hot the series gate opens while the PD pin is still rising, so the 
 ## P-side cascodes in triode at 1.62 V and 85 °C
 
 Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -25 mV (ss) at 1.62 V and 85 °C, in the X-side and Z-side P cascodes at +0.2 V. DP is set by 5 uA in 65 um of res_high_po, and the drop grows with temperature while VDD - XD is only 0.41 V. INL (0.04%) and ΔIz (8.6 nA) still meet their limits there, because the regulated loop holds the Z-side drain. One attempt was taken back: a wide-swing PMOS diode in place of the resistor (W = 26, L = 8 um) gave positive margins everywhere but only 4 to 13 mV at every corner, against 53 mV at ss_lowres with the resistor, which the mismatch run at ss_cold needs more. The crossing stays listed in signoff/pending.
+
+## The extracted core loses the X loop's phase margin
+
+Cause: the first drawing routes every net on its own metal2 track in one channel between the P row and the N row, so the high-impedance nodes run side by side for hundreds of um. With the core extracted, `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives 48.1 degrees for the X loop (68.6 on the schematic core), and the ac bench 6.7 MHz at ss_cold. Scratch reruns of that deck with parts of the extracted capacitance removed split the loss: with no extracted capacitance at all the margin is 60.8 degrees (the drawn fingers and junctions alone cost about 8 degrees), with every net-to-net coupling removed 58.6, and removing only the couplings to the fold nodes (F1, F2, NS1, NS2) or only those to GP and GN gives 54.0 and 52.7. Fix, still open: a drawing that keeps GP, GN and the fold nodes short and away from each other and from the amplifier outputs, with shields where they must cross. The row core_bandwidth is listed.
