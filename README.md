@@ -102,5 +102,5 @@ The tests, which build everything from source (the core's layout too), run the p
 | scripts/ | synthesis of chorus_ctrl, its SPICE conversion, the generator of rx_trim, and the crossings runner |
 | benches/ | the ngspice decks, their measurements in Tcl and the trim command |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
-| tests/ | tests of the measurements, the trim arithmetic, the conversion and the generated schematic, and the planted fault |
+| tests/ | tests of the measurements, the trim arithmetic, the conversion and the generated schematic, and the planted faults (one in a circuit, one in the layout) |
 | doc/ | the design review table, the design failures met so far, and the crossings table |
