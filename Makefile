@@ -62,6 +62,14 @@ build/layout/ddcc_core_lvs.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/d
 	@mkdir -p $(@D)
 	grep -hiv '^CW' $^ > $@
 
+# picture of the drawn core, written by KLayout's Python module
+PYTHON_EXE ?= python3
+.PHONY: plots
+plots: doc/ddcc_core_layout.png
+
+doc/ddcc_core_layout.png: build/layout/ddcc_core.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
 # every configuration in signoff/, the macro first, then the drawn core
 check: all layout test
 	signoff run $(CONFIG)

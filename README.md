@@ -77,6 +77,10 @@ While Z is held off after PD release, the Z-side copies deliver their current (u
 
 ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 449 × 112 µm (50,452 µm²). `signoff run signoff/ddcc_core.toml` finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS (79 devices, 24 ports). With the core extracted (capacitance only) and the other blocks on their schematics, the ac bench gives 12.1 MHz at tt, 6.7 MHz at ss_cold and 8.8 MHz at ff_hot, against 17.7, 16.7 and 12.7 MHz on the schematic core, and the extracted X loop keeps only 48° of phase margin at ss_cold, so core_bandwidth is missed and listed. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
 
+![ddcc_core as drawn](doc/ddcc_core_layout.png)
+
+The picture is written by `make plots` (scripts/plot_layout.py) from the GDS that `make layout` draws. The P row is at the top, the N row at the bottom, the input pairs in their deep n-wells at the lower left and the MIM capacitors at the right; every net runs on its own metal2 track in the channel between the rows, which is where the extracted core picks up the coupling that costs its X-loop margin.
+
 The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Use
