@@ -25,6 +25,14 @@ set full_scale_out 20e-6
 set band_margin 2e-6
 set blank 20e-9
 
+# PD release and entry on the pin, and the settled Iz over the last 0.5 us before entry
+proc pd_edges {time pd iz} {
+    set level [expr {[lindex $pd 0] / 2.0}]
+    set release [measure::crossing $time $pd $level]
+    set entry [measure::crossing_after $time $pd $level $release]
+    return [list $release $entry [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]]
+}
+
 # The line is judged from 20 ns after PD release to the first vin step, against
 # the settled value before that step, and from 20 ns after PD entry to the end.
 proc post_top {} {
@@ -36,10 +44,7 @@ proc post_top {} {
     figure gm_us [expr {($positive - $negative) / (2 * $::full_scale_in) * 1e6}]
     figure iz_pd_na [expr {abs([measure::window_mean $time $iz 13.5e-6 14e-6]) * 1e9}]
 
-    set pd [dict get $wave pd]
-    set level [expr {[lindex $pd 0] / 2.0}]
-    set release [measure::crossing $time $pd $level]
-    set entry [measure::crossing_after $time $pd $level $release]
+    lassign [pd_edges $time [dict get $wave pd] $iz] release entry
     set step [measure::crossing_after $time [dict get $wave vin] [expr {$::full_scale_in / 2}] $release]
     set final [measure::window_mean $time $iz [expr {$step - 0.5e-6}] $step]
     lassign [measure::line_band $final $::band_margin] lower upper
@@ -165,14 +170,6 @@ proc post_ac {} {
 # value, the mean of the last 0.5 us before PD entry, at either sign of full scale.
 # The line: Iz outside its band from 20 ns after each PD edge on, and the charge
 # outside it within those 20 ns, at every vin.
-# PD release and entry on the pin, and the settled Iz over the last 0.5 us before entry
-proc pd_edges {time pd iz} {
-    set level [expr {[lindex $pd 0] / 2.0}]
-    set release [measure::crossing $time $pd $level]
-    set entry [measure::crossing_after $time $pd $level $release]
-    return [list $release $entry [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]]
-}
-
 proc post_wake {} {
     set worst_wake 0.0
     set worst_band 0.0
