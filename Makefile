@@ -10,7 +10,7 @@ LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_a
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists ctrl sim test check clean crossings
+.PHONY: all netlists ctrl sim test check clean crossings layout plots
 
 all: netlists ctrl
 
@@ -50,7 +50,6 @@ crossings: all
 
 # ddcc_core layout, and its LVS schematic without the CW wire estimates
 CORE_LEAVES := ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n
-.PHONY: layout
 
 layout: build/layout/ddcc_core.gds build/layout/ddcc_core_lvs.spice
 
@@ -64,7 +63,6 @@ build/layout/ddcc_core_lvs.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/d
 
 # picture of the drawn core, written by KLayout's Python module
 PYTHON_EXE ?= python3
-.PHONY: plots
 plots: doc/ddcc_core_layout.png
 
 doc/ddcc_core_layout.png: build/layout/ddcc_core.gds scripts/plot_layout.py
