@@ -347,7 +347,7 @@ set cbottom [expr {$ntop + 1.5}]
 set split [expr {$cbottom + 0.8 + [llength $lower] * $pitch}]
 set ctop [expr {$split + 0.8 + [llength $upper] * $pitch}]
 set pbottom [expr {$ctop + 1.5}]
-set start [expr {1.0 + [llength $joints] * $pitch + 2.0}]
+set start 2.0
 foreach net $lower index [lsearch -all $lower *] {
     set track(n,$net) [ongrid [expr {$cbottom + 0.8 + $index * $pitch}]]
 }
@@ -397,6 +397,25 @@ foreach side {p n} {
     }
 }
 
+# Each net used in both halves joins them on one metal3 column near the middle of its
+# stubs, in a column that keeps a pitch from every stub and every other joint, so that
+# no track runs further than its own devices.
+set taken [lsort -real [lmap item $stubs {lindex $item 2}]]
+foreach net $joints {
+    set xs [lsort -real [lmap item [lsearch -all -inline -index 0 $stubs $net] {lindex $item 2}]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set k 0} {1} {incr k} {
+        set x [ongrid [expr {$middle + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.05}]]
+        set clear 1
+        foreach other $taken {
+            if {abs($other - $x) < $pitch - 0.001} { set clear 0; break }
+        }
+        if {$clear} break
+    }
+    set joint($net) $x
+    lappend taken $x
+}
+
 # stubs and tracks
 foreach side {p n} {
     foreach net [expr {$side eq "p" ? $upper : $lower}] {
@@ -409,9 +428,8 @@ foreach side {p n} {
             via2 $x $yt
             lappend xs $x
         }
-        set index [lsearch $joints $net]
-        if {$index >= 0} {
-            lappend xs [expr {1.0 + $index * $pitch}]
+        if {[info exists joint($net)]} {
+            lappend xs $joint($net)
         }
         set xs [lsort -real $xs]
         set yt $track($side,$net)
@@ -420,9 +438,9 @@ foreach side {p n} {
     }
 }
 
-# joints between the two halves at the left edge
-foreach net $joints index [lsearch -all $joints *] {
-    set x [expr {1.0 + $index * $pitch}]
+# joints between the two halves
+foreach net $joints {
+    set x $joint($net)
     via2 $x $track(n,$net)
     via2 $x $track(p,$net)
     rect m3 [expr {$x - 0.15}] $track(n,$net) [expr {$x + 0.15}] $track(p,$net)

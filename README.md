@@ -75,11 +75,11 @@ The shortest benches were also run at the crossings of the supply and temperatur
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 449 × 112 µm (50,452 µm²). `signoff run signoff/ddcc_core.toml` finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS (79 devices, 24 ports). With the core extracted (capacitance only) and the other blocks on their schematics, the ac bench gives 12.1 MHz at tt, 6.7 MHz at ss_cold and 8.8 MHz at ff_hot, against 17.7, 16.7 and 12.7 MHz on the schematic core, and the extracted X loop keeps only 48° of phase margin at ss_cold, so core_bandwidth is missed and listed. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 426.7 × 112.4 µm (47,926 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives 14.2 MHz at tt, 8.44 MHz at ss_cold and 10.2 MHz at ff_hot, against 17.7, 16.7 and 12.7 MHz on the schematic core (`signoff run signoff/chorus_node.toml`), and `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives the extracted X loop 57.1° of phase margin, so core_bandwidth is missed at ss_cold and listed. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 
-The picture is written by `make plots` (scripts/plot_layout.py) from the GDS that `make layout` draws. The P row is at the top, the N row at the bottom, the input pairs in their deep n-wells at the lower left and the MIM capacitors at the right; every net runs on its own metal2 track in the channel between the rows, which is where the extracted core picks up the coupling that costs its X-loop margin.
+The picture is written by `make plots` (scripts/plot_layout.py) from the GDS that `make layout` draws. The P row is at the top, the N row at the bottom, the input pairs in their deep n-wells at the lower left and the MIM capacitors at the right; every net runs on its own metal2 track in the channel between the rows, from its first device to its last, and a net used in both rows joins its two tracks on one metal3 column beside its devices.
 
 The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
