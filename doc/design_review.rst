@@ -125,11 +125,11 @@ The first cut was run at the three corners, at seven crossings, over 30 fixed-se
    * - 11: after PD release the copies conduct before the loops settle, so the line sees -58 uA (ss_cold) and +52 uA (ff_hot) for about 0.3 us
      - blocks the duty-cycled use
      - line switch: ZI held at VREF through a timed hold, then joined to Z by one series gate; on entry the gate opens straight from EN. The long excursion is gone, but a spike of about 1 ns remains at the connection (see finding 17)
-     - wake_line_band: 88.8 (tt), 89.6 (ss_cold), 14.7 (ff_hot), 129.9 uA (ss_lowres), open, listed; wake_edge_charge: 0.027 pC at worst, met
+     - wake_line_band: 88.9 (tt), 34.3 (ss_cold), 94.0 (ff_hot), 31.1 uA (ss_lowres), open, listed; wake_edge_charge: 0.027 pC at worst, met
    * - 12: at ss, res and cap low, 1.62 V, -20 C the P copies and rgc_amp_p's pair run in triode, zout 119.7 nA
      - blocks zout and INL
      - ss_lowres is a fourth corner; Mp and Mzp at W/L 60 and 240 um2 with DP 0.27 V below VDD; rgc_amp_p a folded cascode; the dc bench prints every device's saturation margin
-     - headroom row: 84.8 (tt), 63.1 (ss_cold), 40.1 (ff_hot), 52.8 mV (ss_lowres); zout 6.6 nA and inl 0.24% at ss_lowres
+     - headroom row: 84.0 (tt), 62.5 (ss_cold), 49.3 (ff_hot), 52.2 mV (ss_lowres); zout 6.7 nA and inl 0.24% at ss_lowres
    * - 13: mismatch bends the transfer, INL up to 2.65% at tt, 26 of 30 samples outside
      - blocks INL in production
      - pairs degenerated to a half steer, balanced fold, copies at 240 and 100 um2 with 20 uA idle; the budget below
@@ -153,11 +153,11 @@ The first cut was run at the three corners, at seven crossings, over 30 fixed-se
    * - 18: the wider Mp squeezes the fold cascode at ff_hot
      - blocks INL at ff_hot
      - VCP from a replica of Mp (XMPREP) and a cascode replica in its own n-well (XMCR)
-     - headroom row at ff_hot: 40.1 mV, set by the fold sources; inl 0.05% at ff_hot
+     - headroom row at ff_hot: 49.3 mV, set by the fold sources; inl 0.05% at ff_hot
    * - 19: degeneration and larger copies cut the loop's crossover and the bandwidth
      - blocks bandwidth at ss_cold
      - half steer only (pair Gm about 70 uS), tails at 30 uA a pair, compensation raised to 0.8 pF for phase margin
-     - bandwidth: 17.7 (tt), 16.7 (ss_cold), 12.7 (ff_hot), 20.6 MHz (ss_lowres); x_loop_stability at least 62.8 degrees
+     - bandwidth: 17.6 (tt), 16.6 (ss_cold), 13.3 (ff_hot), 20.5 MHz (ss_lowres); x_loop_stability at least 62.5 degrees (signoff run signoff/chorus_node.toml, schematic core). Extracted core, after its fold mirror was drawn with one finger width (doc/failures.md): core_bandwidth 16.9 (tt), 15.8 (ss_cold), 12.5 MHz (ff_hot) (signoff run signoff/ddcc_core.toml); X loop 66.2 degrees at ss_cold and 62.2 at ff_hot (signoff sim signoff/ddcc_core.toml stability)
    * - 20: split tails under degeneration lose their Vds at ss_cold
      - blocks INL at ss_cold
      - pairs at W/L 12, tails W = 48, L = 4 (Vdsat about 0.1 V), each pair's p-well on its resistor's centre tap
@@ -245,7 +245,7 @@ The revised core and the line switch were written up as a plan and read by a rev
    * - the degenerated pairs (Gm about 70 uS) pass a fold imbalance to Iz at 1.4 times; offset sigma about 0.66 uA at tt, so 3 sigma is about 2 uA
      - misses the stretch offset row
      - none yet: less degeneration would bring back the INL under mismatch; the fold sources are the term to improve
-     - offset row: -1.54 to +1.52 uA at tt (stretch, listed)
+     - offset row: -1.52 to +1.50 uA at tt (stretch, listed)
    * - the hold timer at ss_cold (cap high, timer current low) plus bias start-up may pass 2 us
      - may block the wake row
      - none: the hold is set to outlast the loops' settling at ss_cold (about 1 us); measured it leaves 0.3 us
@@ -253,7 +253,7 @@ The revised core and the line switch were written up as a plan and read by a rev
    * - the series gate joins ZI at VREF to Z at the line's voltage, a spike of about 1 ns
      - blocks the line-band rows
      - the remedy proposed (a wider time allowance for the charge) would ease a row, so it is not taken; ZI must be held at the line's voltage instead
-     - wake_line_band open, 129.9 uA at ss_lowres (listed)
+     - wake_line_band open, 94.0 uA at ff_hot (listed)
    * - at 1.62 V and 85 C the drop below VDD to DP grows and the P cascodes fall into triode
      - costs margin
      - a wide-swing bias was tried and taken back (doc/failures.md); listed as a crossing
@@ -261,7 +261,7 @@ The revised core and the line switch were written up as a plan and read by a rev
    * - MPREP runs at less than Mp's current density, and the fold cascodes' wells were not stated
      - wording
      - the fold cascodes' wells are on VDD; the replica is sized by simulation, not by density
-     - headroom row: fold devices at least 40.1 mV at ff_hot
+     - headroom row: fold devices at least 49.3 mV at ff_hot
    * - the N-side class-AB replica is a fifth of Mn's W/L, not a quarter, so the idle currents differ
      - cosmetic
      - the schematic's note says a fifth; the idle current is about 25 uA at tt
@@ -269,6 +269,6 @@ The revised core and the line switch were written up as a plan and read by a rev
    * - the compensation value did not say whether 0.8 pF is each capacitor or the sum
      - cosmetic
      - it is each (XCC1 and XCC2, 20 by 20 um)
-     - x_loop_stability: at least 62.8 degrees
+     - x_loop_stability: at least 62.5 degrees
 
 The reviewer found sound: the clamp's capacity during the hold, the series gate's drop (at most 21 mV) and its off state, the power-down current (130 to 210 nA estimated against 116 nA measured), the supply current (232 to 247 uA estimated against 231 uA measured), the N side's compliance at 0.6 V, and the amplifiers' ranges. It did not check the regulated-cascode loops' stability, transients of start-up and power-down, the trim window or a mismatch run.

@@ -10,9 +10,9 @@
 # Keep W over fingers a multiple of 10 nm. A finger centre off the 5 nm grid made Magic drop
 # a via1 under the gate via when writing GDS, which left a gate open.
 set prow {
-    {mos in_MFD  pfet IBF IBF VDD VDD 26 2 4}
-    {mos in_MF1  pfet F1 IBF VDD VDD 200 2 20}
-    {mos in_MF2  pfet F2 IBF VDD VDD 200 2 20}
+    {mos in_MFD  pfet IBF IBF VDD VDD 30 2 3}
+    {mos in_MF1  pfet F1 IBF VDD VDD 230 2 23}
+    {mos in_MF2  pfet F2 IBF VDD VDD 230 2 23}
     {mos in_MC1  pfet GPR IBCP F1 VDD 64 1 8}
     {mos in_MC2  pfet GP IBCP F2 VDD 64 1 8}
     {mos in_MPREP pfet RPA RPA VDD VDD 60 2 6}

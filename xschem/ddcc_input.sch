@@ -114,14 +114,14 @@ N 220 660 220 720 {}
 N 220 720 200 720 {}
 N 160 720 160 750 {}
 N 160 750 160 1000 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 120 0 1 {name=MF1 L=2 W=200 nf=6 ad=29 as=38.67 pd=201.7 ps=269 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 120 0 0 {name=MF2 L=2 W=200 nf=6 ad=29 as=38.67 pd=201.7 ps=269 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 120 0 1 {name=MF1 L=2 W=230 nf=23 ad=34.8 as=34.8 pd=246.96 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 120 0 0 {name=MF2 L=2 W=230 nf=23 ad=34.8 as=34.8 pd=246.96 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 1700 120 1700 90 {}
 N 1700 90 1700 0 {}
 N 2600 120 2600 90 {}
 N 2600 90 2600 0 {}
 N 1740 120 2560 120 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 60 0 0 {name=MFD L=2 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 60 0 0 {name=MFD L=2 W=30 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 2000 60 2000 30 {}
 N 2000 30 2000 0 {}
 N 2000 90 2000 120 {}
@@ -261,10 +261,10 @@ T {split tails, 15 uA each (3x MTD),
 L = 4 for output resistance} 340 800 0 0 0.2 0.2 {}
 T {as MTA1, MTA2} 860 800 0 0 0.2 0.2 {}
 T {tail reference, 5 uA} -120 780 0 0 0.2 0.2 {}
-T {fold source, about 38 uA,
-400 um2 for matching} 1400 60 0 0 0.2 0.2 {}
+T {fold source, about 38 uA, 460 um2 for matching,
+10 um fingers as MFD, so the ratio holds as drawn} 1400 60 0 0 0.2 0.2 {}
 T {as MF1} 2710 60 0 0 0.2 0.2 {}
-T {fold reference, 5 uA} 2100 40 0 0 0.2 0.2 {}
+T {fold reference, 5 uA, three 10 um fingers} 2100 40 0 0 0.2 0.2 {}
 T {fold cascode, wide
 for low Vdsat} 1400 380 0 0 0.2 0.2 {}
 T {as MC1} 2630 445 0 0 0.2 0.2 {}

@@ -48,34 +48,34 @@ Figures from `signoff run signoff/chorus_node.toml` on the schematic at four cor
 |---|---|---|---|---|---|---|
 | Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.55% | 0.59% | 0.47% | 0.24% | met |
 | INL over ±0.2 V | ≤ 0.5% | 0.13% | 0.23% | 0.05% | 0.24% | met |
-| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 nA | 4.7 nA | 2.1 nA | 6.6 nA | met |
-| −3 dB bandwidth | ≥ 10 MHz | 17.7 MHz | 16.7 MHz | 12.7 MHz | 20.6 MHz | met |
+| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 nA | 4.7 nA | 2.1 nA | 6.7 nA | met |
+| −3 dB bandwidth | ≥ 10 MHz | 17.6 MHz | 16.6 MHz | 13.3 MHz | 20.5 MHz | met |
 | Wake-up to 0.5% | ≤ 2 µs | 1.17 µs | 1.69 µs | 0.80 µs | 1.09 µs | met |
-| Active supply current | ≤ 300 µA at tt | 231.2 µA | | | | met |
-| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.1 nA | | met |
+| Active supply current | ≤ 300 µA at tt | 231.3 µA | | | | met |
+| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.4 nA | | met |
 | Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.45 µS | 89.74 µS | 111.9 µS | 119.3 µS | met |
-| X-loop phase margin | ≥ 60° | 66.4° | 68.6° | 64.2° | 62.8° | met |
-| P-side regulated-cascode margin | ≥ 45° | 80.1° | 80.6° | 78.9° | 77.6° | met |
+| X-loop phase margin | ≥ 60° | 66.1° | 68.3° | 63.9° | 62.5° | met |
+| P-side regulated-cascode margin | ≥ 45° | 80.1° | 80.7° | 78.8° | 77.6° | met |
 | N-side regulated-cascode margin | ≥ 45° | 78.2° | 80.5° | 75.9° | 77.5° | met |
-| Bias start-up | ≤ 1 µs | 0.41 µs | 0.58 µs | 0.32 µs | 0.52 µs | met |
-| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.54 to +1.52 µA | | | | missed |
-| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.01% | 3.14% | 2.94% | 2.76% | missed |
+| Bias start-up | ≤ 1 µs | 0.41 µs | 0.76 µs | 0.32 µs | 0.65 µs | met |
+| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.52 to +1.50 µA | | | | missed |
+| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.01% | 3.13% | 2.93% | 2.76% | missed |
 | INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.46% worst | 0.84% worst, 9 outside | | | missed at ss_cold |
 | Z current in power-down (project row) | ≤ 10 nA | 0.0006 nA | 0.0008 nA | 0.0020 nA | 0.0008 nA | met |
 | V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 mV | 0.007 mV | 0.063 mV | 0.006 mV | met |
-| Least saturation margin in the core (project row) | ≥ 0 mV | 84.8 mV | 63.1 mV | 40.1 mV | 52.8 mV | met |
-| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 88.8 µA | 89.6 µA | 14.7 µA | 129.9 µA | missed |
-| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.009 pC | 0.008 pC | 0.027 pC | 0.012 pC | met |
+| Least saturation margin in the core (project row) | ≥ 0 mV | 84.0 mV | 62.5 mV | 49.3 mV | 52.2 mV | met |
+| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 88.9 µA | 34.3 µA | 94.0 µA | 31.1 µA | missed |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.017 pC | 0.010 pC | 0.028 pC | 0.012 pC | met |
 
-The same band is held on the top, supply and startup benches, and is missed there for the same reason (47.8 µA at worst). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
+The same band is held on the top, supply and startup benches, and is missed there for the same reason (56.1 µA at worst). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
 
-The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres. The dc bench also prints the nominal offset at vin = 0: 0.0002 µA at tt, −0.003 at ss_cold, 0.033 at ff_hot and −0.009 at ss_lowres.
+The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres. The dc bench also prints the nominal offset at vin = 0: 0.001 µA at tt, −0.003 at ss_cold, 0.025 at ff_hot and −0.008 at ss_lowres.
 
 The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band, but at 1.62 V and 85 °C the P cascodes run in triode at +0.2 V (least margin −62 mV with ff transistors), which is listed.
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 426.7 × 112.4 µm (47,926 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives 14.2 MHz at tt, 8.44 MHz at ss_cold and 10.2 MHz at ff_hot, against 17.7, 16.7 and 12.7 MHz on the schematic core (`signoff run signoff/chorus_node.toml`), and `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives the extracted X loop 57.1° of phase margin, so core_bandwidth is missed at ss_cold and listed. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 438.1 × 112.4 µm (49,212 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives core_bandwidth 16.9 MHz at tt, 15.8 MHz at ss_cold and 12.5 MHz at ff_hot (at least 10), met at every corner, and `signoff sim signoff/ddcc_core.toml stability` gives the extracted X loop 66.2° of phase margin at ss_cold and 62.2° at ff_hot. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 
