@@ -75,7 +75,7 @@ The shortest benches were also run at the crossings of the supply and temperatur
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 438.1 × 112.4 µm (49,212 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives core_bandwidth 16.9 MHz at tt, 15.8 MHz at ss_cold and 12.5 MHz at ff_hot (at least 10), met at every corner, and `signoff sim signoff/ddcc_core.toml stability` gives the extracted X loop 66.2° of phase margin at ss_cold and 62.2° at ff_hot. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core.
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 438.1 × 112.4 µm (49,212 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives core_bandwidth 16.9 MHz at tt, 15.8 MHz at ss_cold and 12.5 MHz at ff_hot (at least 10), met at every corner, and `signoff sim signoff/ddcc_core.toml stability` gives the extracted X loop 66.2° of phase margin at ss_cold and 62.2° at ff_hot. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core. A trial `signoff run signoff/chorus_node.toml` with ddcc_core listed extracted met gm_trimmed (0.58% at worst), ΔIz (6.98 nA) and bandwidth (12.5 MHz) at all four corners, with the X loop at 60.3° at ss_lowres, but the dc and supply benches could not read their device figures from the flat extracted netlist, so that configuration was taken back (doc/failures.md).
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 
