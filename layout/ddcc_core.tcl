@@ -400,7 +400,7 @@ foreach side {p n} {
 # Each net used in both halves joins them on one metal3 column near the middle of its
 # stubs, in a column that keeps a pitch from every stub and every other joint, so that
 # no track runs further than its own devices.
-set taken [lsort -real [lmap item $stubs {lindex $item 2}]]
+set taken [lmap item $stubs {lindex $item 2}]
 foreach net $joints {
     set xs [lsort -real [lmap item [lsearch -all -inline -index 0 $stubs $net] {lindex $item 2}]]
     set middle [lindex $xs [expr {[llength $xs] / 2}]]
