@@ -144,7 +144,7 @@ Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -2
 
 Cause: the first drawing routes every net on its own metal2 track in one channel between the P row and the N row, so the high-impedance nodes run side by side for hundreds of um. With the core extracted, `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives 48.1 degrees for the X loop (68.6 on the schematic core), and the ac bench 6.7 MHz at ss_cold. Scratch reruns of that deck with parts of the extracted capacitance removed split the loss: with no extracted capacitance at all the margin is 60.8 degrees (the drawn fingers and junctions alone cost about 8 degrees), with every net-to-net coupling removed 58.6, and removing only the couplings to the fold nodes (F1, F2, NS1, NS2) or only those to GP and GN gives 54.0 and 52.7. Fix, still open: a drawing that keeps GP, GN and the fold nodes short and away from each other and from the amplifier outputs, with shields where they must cross. The row core_bandwidth is listed.
 
-Second attempt (recorded): every net used in both halves of the channel used to join them at the left edge of the core, so a net such as an amplifier's FB node ran 400 um of metal2 from its devices to the edge and back. layout/ddcc_core.tcl now joins each such net on one metal3 column near the middle of its own stubs. The core shrinks to 426.7 x 112.4 um (47,926 um2, signoff run signoff/ddcc_core.toml), the amplifiers' inner nodes fall from about 120 fF of extracted capacitance to about 40 fF, and the same run gives 8.44 MHz at ss_cold, 14.2 at tt and 10.2 at ff_hot; `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives 57.1 degrees for the X loop (from 48.1). Still short at ss_cold. Scratch reruns of the ss_cold ac deck split the rest: with every extracted wiring capacitance removed the extracted core gives 10.6 MHz, while the schematic core in the same deck gives 16.8 MHz, and the schematic core with the layout's finger counts also gives 16.8 MHz, so most of what is left lies in the drawn devices themselves and its cause is not found yet.
+Second attempt (recorded): every net used in both halves of the channel used to join them at the left edge of the core, so a net such as an amplifier's FB node ran 400 um of metal2 from its devices to the edge and back. layout/ddcc_core.tcl now joins each such net on one metal3 column near the middle of its own stubs. The core shrinks to 426.7 x 112.4 um (47,926 um2, signoff run signoff/ddcc_core.toml), the amplifiers' inner nodes fall from about 120 fF of extracted capacitance to about 40 fF (the coupling capacitors of `signoff extract signoff/ddcc_core.toml ddcc_core`, summed per net), and the same signoff run gives 8.44 MHz at ss_cold, 14.2 at tt and 10.2 at ff_hot; `signoff sim signoff/ddcc_core.toml stability --corner ss_cold` gives 57.1 degrees for the X loop (from 48.1). Still short at ss_cold. Scratch reruns of the ss_cold ac deck split the rest: with every extracted wiring capacitance removed the extracted core gives 10.6 MHz, while the schematic core in the same deck gives 16.8 MHz, and the schematic core with the layout's finger counts also gives 16.8 MHz, so most of what is left lies in the drawn devices themselves and its cause is not found yet.
 
 Where the rest goes (scratch operating points of the ss_cold ac deck, extracted core with its wiring capacitance removed against the schematic core, both at code 17): the main nodes agree within a few mV (the fold bias gate IBF 2.2 mV apart, F1 and F2 about 20 mV lower extracted), but the replica fold node GPR sits at 0.70 V extracted against 0.94 V on the schematic, so the replica floating pair (MFPR, MFNR) runs with 64 mV across it instead of 263 mV, both its devices in triode. GPR is a high-impedance node set only by the balance between the fold current and the replica's current, so a fold current about 1% off moves it by a quarter of a volt. Splitting the schematic's multi-finger devices into the layout's finger widths, zeroing the extracted junction areas, setting the extracted devices' stress parameters to the schematic's and swapping the bias resistors' model each left the figure where it was, Swapping groups of extracted devices for their schematic ones found it: with the fold sources and their reference (XMF1, XMF2, XMFD) from the schematic, the extracted core is back at 16.8 MHz and GPR at 0.93 V. The reference was drawn as four fingers of 6.5 um and the sources as fingers of 10 um. The extracted netlist gives each finger as a device of its own width, and the models' width-dependent parameters differ between a 6.5 um and a 10 um finger, so the drawn mirror did not hold the ratio that the schematic's devices did (changing nf in the schematic alone left the figure unchanged, so the schematic never saw this). Fix (third attempt): the reference and the sources share one finger, 10 um: XMFD W = 30 um in three fingers, XMF1 and XMF2 W = 230 um in 23 fingers (ratio 7.67 against 7.69 before), in the schematic and in the drawing alike. `signoff run signoff/ddcc_core.toml` then gives core_bandwidth 16.9 MHz at tt, 15.8 at ss_cold and 12.5 at ff_hot with the core extracted, met at every corner, and `signoff sim signoff/ddcc_core.toml stability` gives the extracted X loop 66.2 degrees at ss_cold and 62.2 at ff_hot. A mirror whose sides are drawn with different finger widths is the lesson: every mirror of the core should be checked for it when the copies are redrawn common-centroid.
 
