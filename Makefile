@@ -6,6 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
 CONFIG := signoff/chorus_node.toml
+SCHEMATIC_CONFIG := signoff/chorus_node_schematic.toml
 LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches line_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -31,8 +32,8 @@ build/ctrl/chorus_ctrl.v: rtl/chorus_ctrl.sv scripts/synth_ctrl.tcl
 build/ctrl/chorus_ctrl.spice: build/ctrl/chorus_ctrl.v scripts/ctrl_to_spice.tcl
 	tclsh scripts/ctrl_to_spice.tcl $< $@
 
-# the whole macro at tt: transconductance, wake-up time and supply current
-sim: all
+# the whole macro at tt with the core extracted: transconductance, wake-up time and supply current
+sim: all layout
 	signoff sim $(CONFIG) top --corner tt
 	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) supply --corner tt
@@ -43,8 +44,9 @@ test:
 	tclsh tests/test_trim_code.tcl
 	tclsh tests/test_generated.tcl
 
-# dc, zout, wake and supply at the ends of the supply and temperature ranges, for ss
-# and ff transistors with res and cap low, written up in doc/crossings.md
+# dc, margins, zout, wake and supply on the schematic at the ends of the supply and
+# temperature ranges, for ss and ff transistors with res and cap low, written up in
+# doc/crossings.md
 crossings: all
 	tclsh scripts/crossings.tcl
 
@@ -68,8 +70,10 @@ plots: doc/ddcc_core_layout.png
 doc/ddcc_core_layout.png: build/layout/ddcc_core.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
-# every configuration in signoff/, the macro first, then the drawn core
+# every configuration in signoff/: the macro on its schematics, then with the core
+# extracted, then the drawn core
 check: all layout test
+	signoff run $(SCHEMATIC_CONFIG)
 	signoff run $(CONFIG)
 	signoff run signoff/ddcc_core.toml
 	@echo "signoff/pending:"

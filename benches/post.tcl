@@ -91,24 +91,8 @@ proc post_stability {} {
 }
 
 # The transfer is read back from the ramp at the 41 points of a 10 mV sweep.
-# Saturation margins cover every device that the deck lists, over the whole record.
 proc post_dc {} {
-    set path [file join $::folder dc.txt]
-    set devices {}
-    foreach name [measure::read_header $path] {
-        if {[regexp {^@m\.xbench\.xdut\.xmacro\.(.+)\[vds\]$} $name -> device]} {
-            lappend devices $device
-        }
-    }
-    if {[llength $devices] == 0} {
-        error "$path holds no device records"
-    }
-    set columns {vin iz}
-    foreach device $devices {
-        lappend columns "@m.xbench.xdut.xmacro.$device\[vds\]" "@m.xbench.xdut.xmacro.$device\[vdsat\]"
-    }
-    set record [measure::read_columns $path $columns]
-
+    set record [data dc.txt {vin iz}]
     set vin [dict get $record vin]
     set iz [dict get $record iz]
     set points {}
@@ -124,6 +108,30 @@ proc post_dc {} {
     figure inl_odd_pct [dict get $parts odd]
     figure slope_us [expr {[dict get $parts slope] * 1e6}]
     figure offset_ua [expr {[measure::value_at $vin $iz 0.0] * 1e6}]
+}
+
+# Saturation margins cover every device that the deck lists, over the whole ramp.
+# The copies' quiescent current is read at zero input.
+proc post_margins {} {
+    set path [file join $::folder margins.txt]
+    set devices {}
+    foreach name [measure::read_header $path] {
+        if {[regexp {^@m\.xbench\.xdut\.xmacro\.(.+)\[vds\]$} $name -> device]} {
+            lappend devices $device
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "$path holds no device records"
+    }
+    set columns {vin iz iq_p iq_n}
+    foreach device $devices {
+        lappend columns "@m.xbench.xdut.xmacro.$device\[vds\]" "@m.xbench.xdut.xmacro.$device\[vdsat\]"
+    }
+    set record [measure::read_columns $path $columns]
+    set vin [dict get $record vin]
+    foreach name {iq_p iq_n} {
+        figure ${name}_ua [expr {abs([measure::value_at $vin [dict get $record $name] 0.0]) * 1e6}]
+    }
 
     set margins [dict create]
     foreach device $devices label [measure::device_labels $devices] {
@@ -208,12 +216,10 @@ proc post_wake {} {
 }
 
 proc post_supply {} {
-    set wave [data supply.txt {time idd iz vz pd xd_offset gp_gn iq_p iq_n}]
+    set wave [data supply.txt {time idd iz vz pd xd_offset gp_gn}]
     set time [dict get $wave time]
     foreach {name column from to scale} {
         idd_ua idd 4.5e-6 5.5e-6 1e6
-        iq_p_ua iq_p 4.5e-6 5.5e-6 1e6
-        iq_n_ua iq_n 4.5e-6 5.5e-6 1e6
         gp_gn_v gp_gn 4.5e-6 5.5e-6 1
         ipd_na idd 14e-6 15.5e-6 1e9
     } {

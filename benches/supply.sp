@@ -20,12 +20,8 @@ Rload ZLOAD ZTERM 1k
 Cload ZLOAD 0 2p
 
 .control
-* X-side copies whose quiescent current is printed
-set copy_p = @m.xbench.xdut.xmacro.xcore.xmirp.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
-set copy_n = @m.xbench.xdut.xmacro.xcore.xmirn.xmn.msky130_fd_pr__nfet_01v8_lvt[id]
-
 save i(Vdd) i(Vsense) v(ZPIN) v(xbench.pd) v(xbench.vref) v(xbench.xdut.xd)
-+ v(xbench.xdut.xmacro.gp) v(xbench.xdut.xmacro.gn) $copy_p $copy_n
++ v(xbench.xdut.xmacro.gp) v(xbench.xdut.xmacro.gn)
 tran 4n 24u
 let idd = -i(Vdd)
 let iz = i(Vsense)
@@ -33,8 +29,6 @@ let vz = v(ZPIN)
 let pd = v(xbench.pd)
 let xd_offset = v(xbench.xdut.xd) - v(xbench.vref)
 let gp_gn = v(xbench.xdut.xmacro.gp) - v(xbench.xdut.xmacro.gn)
-let iq_p = $copy_p
-let iq_n = $copy_n
-wrdata supply.txt idd iz vz pd xd_offset gp_gn iq_p iq_n
+wrdata supply.txt idd iz vz pd xd_offset gp_gn
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by hand and with short device runs, and reported faults with their failing cases. Two later rounds followed: a second reading of the plan, and a review of the revision made while the first cut was brought up (the floating class-AB pair between GP and GN, bias handed out as currents, and the parking of those currents). That last review ran while the first cut was being drafted, not before it, and its findings were taken in afterwards.
 
-Figures in the last column come from ``signoff run signoff/chorus_node.toml`` on the schematic (see the README's results), unless another run is named.
+Figures in the last column come from ``signoff run signoff/chorus_node_schematic.toml`` (see the README's results), unless another run is named. Runs named ``signoff run signoff/chorus_node.toml`` in the older rows were made while that configuration still simulated the schematic core.
 
 Review of the plan
 ------------------

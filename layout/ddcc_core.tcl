@@ -9,22 +9,25 @@
 # mos entries: name, type, drain, gate, source, bulk, total W, L, fingers
 # Keep W over fingers a multiple of 10 nm. A finger centre off the 5 nm grid made Magic drop
 # a via1 under the gate via when writing GDS, which left a gate open.
+# ring entries: the ring's net, then pairs of devices drawn common-centroid inside it
+# An align entry starts both rows at the same x. The fold cascode, the class-AB pair and the
+# copies on GP then sit above their partners on GN, which keeps GP and GN short.
 set prow {
     {mos in_MFD  pfet IBF IBF VDD VDD 30 2 3}
     {mos in_MF1  pfet F1 IBF VDD VDD 230 2 23}
     {mos in_MF2  pfet F2 IBF VDD VDD 230 2 23}
     {mos in_MC1  pfet GPR IBCP F1 VDD 64 1 8}
-    {mos in_MC2  pfet GP IBCP F2 VDD 64 1 8}
     {mos in_MPREP pfet RPA RPA VDD VDD 60 2 6}
     {mos in_MFPR pfet GNR IBFP GPR VDD 20 1 2}
-    {mos ab_MFP  pfet GN IBFP GP VDD 20 1 2}
     {mos ab_MPR2 pfet IBFP IBFP PR1 VDD 20 1 2}
     {mos ab_MPR1 pfet PR1 PR1 VDD VDD 30 2 3}
     {mos mp_MPR  pfet IBCPO IBCPO RCP VDD 16 0.5 2}
-    {mos mp_MPC  pfet XD IBCPO DP VDD 80 0.5 8}
-    {mos mp_MP   pfet DP GP VDD VDD 120 2 12}
-    {mos mp_MZP  pfet DZP GP VDD VDD 120 2 12}
-    {mos mp_MZPC pfet Z CGP DZP VDD 80 0.5 8}
+    align
+    {mos in_MC2  pfet GP IBCP F2 VDD 64 1 8}
+    {mos ab_MFP  pfet GN IBFP GP VDD 20 1 2}
+    {ring VDD
+        {{mp_MP   pfet DP GP VDD VDD 120 2 12} {mp_MZP pfet DZP GP VDD VDD 120 2 12}}
+        {{mp_MPC  pfet XD IBCPO DP VDD 80 0.5 8} {mp_MZPC pfet Z CGP DZP VDD 80 0.5 8}}}
     {mos ap_MSD  pfet ap_PB ap_PB VDD VDD 8 1 1}
     {mos ap_MS1  pfet ap_FA ap_PB VDD VDD 8 1 1}
     {mos ap_MS2  pfet ap_FB ap_PB VDD VDD 8 1 1}
@@ -47,30 +50,31 @@ set prow {
     {cap an_CC 12 CGN_AMP VSS}
 }
 
-# islands: input pairs in their own p-well over deep n-well, bulk on the tap of the degeneration
+# islands: an input pair in its own p-well over deep n-well, bulk on the tap of the
+# degeneration resistors
 # resistors: name width length {end end}, bulk on VSS
 set nrow {
     {island PWA {in_MA1 nfet F2 Y1 SA1 PWA 24 2 2} {in_MA2 nfet F1 Y2 SA2 PWA 24 2 2}}
     {island PWB {in_MB1 nfet F1 XS SB1 PWB 24 2 2} {in_MB2 nfet F2 Y3S SB2 PWB 24 2 2}}
-    {mos in_MTA1 nfet SA1 IBT VSS VSS 48 4 4}
-    {mos in_MTA2 nfet SA2 IBT VSS VSS 48 4 4}
-    {mos in_MTB1 nfet SB1 IBT VSS VSS 48 4 4}
-    {mos in_MTB2 nfet SB2 IBT VSS VSS 48 4 4}
+    {mos in_MTA1 nfet SA1 IBT VSS VSS 48 4 6}
+    {mos in_MTA2 nfet SA2 IBT VSS VSS 48 4 6}
+    {mos in_MTB1 nfet SB1 IBT VSS VSS 48 4 6}
+    {mos in_MTB2 nfet SB2 IBT VSS VSS 48 4 6}
     {mos in_MTD  nfet IBT IBT VSS VSS 16 4 2}
     {mos in_MNR  nfet IBCN IBCN RCN VSS 5 0.5 1}
     {mos in_MN3  nfet GNR IBCN NS1 VSS 10 0.5 1}
-    {mos in_MN4  nfet GN IBCN NS2 VSS 10 0.5 1}
     {mos in_MN1  nfet NS1 GNR VSS VSS 4 4 1}
     {mos in_MN2  nfet NS2 GNR VSS VSS 4 4 1}
     {mos in_MFNR nfet GPR IBFN GNR VSS 10 1 1}
-    {mos ab_MFN  nfet GP IBFN GN VSS 10 1 1}
     {mos ab_MNR2 nfet IBFN IBFN ab_NR1 VSS 10 1 1}
     {mos ab_MNR1 nfet ab_NR1 ab_NR1 VSS VSS 4 5 1}
+    align
+    {mos in_MN4  nfet GN IBCN NS2 VSS 10 0.5 1}
+    {mos ab_MFN  nfet GP IBFN GN VSS 10 1 1}
+    {ring VSS
+        {{mn_MN   nfet DN GN VSS VSS 20 5 2} {mn_MZN nfet DZN GN VSS VSS 20 5 2}}
+        {{mn_MNC  nfet XD IBCNO DN VSS 72 0.5 6} {mn_MZNC nfet Z CGN DZN VSS 72 0.5 6}}}
     {mos mn_MNB  nfet IBCNO IBCNO VSS VSS 1.8 8 1}
-    {mos mn_MNC  nfet XD IBCNO DN VSS 72 0.5 6}
-    {mos mn_MN   nfet DN GN VSS VSS 20 5 2}
-    {mos mn_MZN  nfet DZN GN VSS VSS 20 5 2}
-    {mos mn_MZNC nfet Z CGN DZN VSS 72 0.5 6}
     {mos ap_MTD  nfet IBAP IBAP VSS VSS 5 2 1}
     {mos ap_MBS  nfet ap_PB IBAP VSS VSS 5 2 1}
     {mos ap_MBC  nfet ap_VCA IBAP VSS VSS 5 2 1}
@@ -220,21 +224,203 @@ proc mos {spec side left edge} {
     return [expr {$cx + $half}]
 }
 
-# an input pair side by side in one p-well, inside a deep n-well tied to VDD
+# nearest column to x that keeps a pitch from every stub already on that side
+proc column {side x} {
+    set taken [lmap item [lsearch -all -inline -index 1 $::stubs $side] {lindex $item 2}]
+    for {set k 0} {$k < 400} {incr k} {
+        set c [ongrid [expr {$x + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.05}]]
+        set clear 1
+        foreach other $taken {
+            if {abs($other - $c) < $::pitch - 0.001} { set clear 0; break }
+        }
+        if {$clear} { return $c }
+    }
+    error "no free column near $x"
+}
+
+# pairs of devices split in halves and placed A B B A inside one ring on net
+# The halves are drawn without rings of their own. With dummies, a one-finger device with
+# every terminal on the ring's net closes each end of a pair, which LVS drops as shorted.
+# Halves keep the finger width of the whole device, so that the extracted fingers of A and
+# B model alike.
+proc group {net dummies pairs side left edge} {
+    set type [lindex $pairs 0 0 1]
+    set toward [expr {$side eq "n" ? 1 : -1}]
+    set contact [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set gap 0.6
+
+    # parts in row order: name drain gate source finger length fingers dummy pair
+    set parts {}
+    set ngates 1
+    foreach pair $pairs index [lsearch -all $pairs *] {
+        lassign $pair a b
+        lassign $a first - - - - - width length fingers
+        set finger [ongrid [expr {double($width) / $fingers}]]
+        if {$dummies} {
+            lappend parts [list ${first}_dummy1 $net $net $net $finger $length 1 1 $index]
+        }
+        foreach spec [list $a $b $b $a] tag {1 1 2 2} {
+            lassign $spec name - drain gate source bulk width length fingers
+            if {$bulk ne $net} { error "$name: bulk $bulk is not the ring's $net" }
+            set finger [ongrid [expr {double($width) / $fingers}]]
+            lappend parts [list ${name}_$tag $drain $gate $source $finger $length \
+                [expr {$fingers / 2}] 0 $index]
+        }
+        if {$dummies} {
+            lappend parts [list ${first}_dummy2 $net $net $net $finger $length 1 1 $index]
+        }
+        set gates [lsort -unique [list [lindex $a 3] [lindex $b 3]]]
+        set ngates [expr {max($ngates, [llength $gates])}]
+    }
+
+    # rows: channel-side ring, gate rows, fingers, far-side ring
+    set widest [tcl::mathfunc::max {*}[lmap part $parts {lindex $part 4}]]
+    set yring [expr {$edge - $toward * 0.325}]
+    for {set k 0} {$k < $ngates} {incr k} {
+        set yrow($k) [expr {$yring - $toward * 0.8 * ($ngates - $k)}]
+    }
+    set cy [ongrid [expr {$yrow(0) - $toward * (0.35 + $widest / 2.0 + $contact)}]]
+    set yfar [expr {$cy - $toward * ($widest / 2.0 + $contact + 0.7)}]
+    set ::height [expr {abs($yring - $yfar) + 0.65}]
+
+    # halves and dummies
+    set xring [expr {$left + 0.325}]
+    set x [expr {$xring + 0.75}]
+    set placed {}
+    foreach part $parts {
+        lassign $part name drain gate source finger length fingers
+        set pitch [expr {$length + 0.29}]
+        set span [expr {$fingers * $pitch}]
+        set cx [ongrid [expr {$x + 0.145 + $span / 2.0}]]
+        set parameters [list w $finger l [ongrid $length] nf $fingers guard 0]
+        lassign [place $name sky130_fd_pr__${type}_01v8_lvt $parameters 0] bw bh
+        moveto [expr {$cx - $bw / 2.0}] [expr {$cy - $bh / 2.0}]
+        lappend placed [list {*}$part $cx $pitch]
+        set x [expr {$cx + $span / 2.0 + 0.145 + $gap}]
+    }
+    set xend [expr {$x - $gap + 0.75}]
+
+    # source and drain bars, drains on the odd strips
+    set nets {}
+    foreach part $placed {
+        lassign $part - drain - source - - - dummy
+        if {$dummy} continue
+        foreach name [list $drain $source] {
+            if {$name ni $nets} { lappend nets $name }
+        }
+    }
+    foreach name $nets index [lsearch -all $nets *] {
+        set y [expr {$cy + ($index - ([llength $nets] - 1) / 2.0) * 0.8}]
+        set xs {}
+        foreach part $placed {
+            lassign $part - drain - source - - fingers dummy - cx pitch
+            if {$dummy} continue
+            for {set k 0} {$k <= $fingers} {incr k} {
+                if {[expr {$k % 2 ? $drain : $source}] ne $name} continue
+                set strip [expr {$cx + ($k - $fingers / 2.0) * $pitch}]
+                via1 $strip $y
+                lappend xs $strip
+            }
+        }
+        set xs [lsort -real $xs]
+        set x [column $side [lindex $xs [expr {[llength $xs] / 2}]]]
+        rect m2 [expr {min([lindex $xs 0], $x) - 0.19}] [expr {$y - 0.19}] \
+            [expr {max([lindex $xs end], $x) + 0.19}] [expr {$y + 0.19}]
+        via2 $x $y
+        stub $name $side $x $y
+    }
+
+    # gates on the channel side: one metal1 bar over each run of halves on the same gate,
+    # a jog from the run's first finger to the gate net's row, and a metal2 bar along the row
+    foreach index [lsort -unique -integer [lmap part $placed {lindex $part 8}]] {
+        set runs {}
+        set previous {}
+        foreach part $placed {
+            lassign $part - - gate - - - - dummy pair
+            if {$dummy || $pair != $index} continue
+            if {$gate eq $previous} {
+                lset runs end end+1 $part
+            } else {
+                lappend runs [list $gate $part]
+            }
+            set previous $gate
+        }
+        set gates {}
+        foreach run $runs {
+            set gate [lindex $run 0]
+            if {$gate ni $gates} { lappend gates $gate }
+            set row $yrow([lsearch $gates $gate])
+            lassign [lindex $run 1] - - - - finger length fingers - - cx pitch
+            set g0 [expr {$cx - $fingers * $pitch / 2.0 + $pitch / 2.0 - $length / 2.0 + 0.02}]
+            set xj [expr {$g0 + $length / 2.0 - 0.02}]
+            lassign [lindex $run end] - - - - - length fingers - - cx pitch
+            set g1 [expr {$cx + $fingers * $pitch / 2.0 - $pitch / 2.0 + $length / 2.0 - 0.02}]
+            set yg [ongrid [expr {$cy + $toward * ($finger / 2.0 + $contact)}]]
+            rect m1 [expr {min($g0, $xj - 0.19)}] [expr {$yg - 0.115}] \
+                [expr {max($g1, $xj + 0.19)}] [expr {$yg + 0.115}]
+            rect m1 [expr {$xj - 0.19}] [expr {min($yg, $row)}] [expr {$xj + 0.19}] [expr {max($yg, $row)}]
+            via1 $xj $row
+            lappend jogs($gate) $xj
+        }
+        foreach gate $gates {
+            set row $yrow([lsearch $gates $gate])
+            set xs [lsort -real $jogs($gate)]
+            set x [column $side [lindex $xs 0]]
+            rect m2 [expr {min([lindex $xs 0], $x) - 0.19}] [expr {$row - 0.19}] \
+                [expr {max([lindex $xs end], $x) + 0.19}] [expr {$row + 0.19}]
+            via2 $x $row
+            stub $gate $side $x $row
+            unset jogs($gate)
+        }
+    }
+
+    # dummies: gate, drain and source joined on metal1 and run to the ring
+    foreach part $placed {
+        lassign $part - - - - finger length - dummy - cx pitch
+        if {!$dummy} continue
+        set yg [expr {$cy + $toward * ($finger / 2.0 + $contact)}]
+        set yin [expr {$cy + $toward * ($finger / 2.0 - 0.6)}]
+        rect m1 [expr {$cx - $pitch / 2.0 - 0.115}] [expr {min($yin, $yg + $toward * 0.115)}] \
+            [expr {$cx + $pitch / 2.0 + 0.115}] [expr {max($yin, $yg + $toward * 0.115)}]
+        rect m1 [expr {$cx - 0.19}] [expr {min($yg, $yring)}] [expr {$cx + 0.19}] [expr {max($yg, $yring)}]
+    }
+
+    # the ring, with metal1 along its top and bottom
+    if {$type eq "pfet"} {
+        set taps [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    } else {
+        set taps [dict create plus_diff_type psd plus_contact_type psc sub_type pwell]
+    }
+    set parameters [dict merge $sky130::ruleset $taps \
+        [dict create viagb 100 viagt 100 full_metal 1]]
+    set xmid [ongrid [expr {($xring + $xend) / 2.0}]]
+    set ymid [ongrid [expr {($yring + $yfar) / 2.0}]]
+    box values ${xmid}um ${ymid}um ${xmid}um ${ymid}um
+    tech unlock *
+    sky130::guard_ring [ongrid [expr {$xend - $xring}]] [ongrid [expr {abs($yring - $yfar)}]] $parameters
+    tech revert
+
+    # The kit's ring procedure fixes the bounding box of the cell it draws in, which here is
+    # the whole core, so the property is taken off again.
+    property FIXED_BBOX ""
+    set x [column $side [expr {$xring + 0.5}]]
+    via1 $x $yring
+    via2 $x $yring
+    stub $net $side $x $yring
+
+    return [expr {$xend + 0.325}]
+}
+
+# an input pair common-centroid in one p-well, inside a deep n-well tied to VDD
 # The deep n-well keeps 3.5 um clear of its neighbours, so two islands are 7 um apart (6.3 um
 # rule), and 2.6 um inside to the devices, which covers its ring's 0.4 um overlap and 1.03 um
 # inner width.
-proc island {specs left edge} {
+proc island {net specs left edge} {
     set dleft [expr {$left + 3.5}]
     set dtop [expr {$edge - 0.5}]
-    set x [expr {$dleft + 2.6}]
-    set bottom $dtop
-    foreach spec $specs {
-        set x [expr {[mos $spec n $x [expr {$dtop - 2.6}]] + 0.8}]
-        set bottom [expr {min($bottom, $dtop - 2.6 - $::height)}]
-    }
-    set dright [expr {$x - 0.8 + 2.6}]
-    set dbottom [expr {$bottom - 2.6}]
+    set right [group $net 0 [list $specs] n [expr {$dleft + 2.6}] [expr {$dtop - 2.6}]]
+    set dright [expr {$right + 2.6}]
+    set dbottom [expr {$dtop - 2.6 - $::height - 2.6}]
     box values [ongrid $dleft]um [ongrid $dbottom]um [ongrid $dright]um [ongrid $dtop]um
     sky130::deep_nwell_draw
     rect pwell [expr {$dleft + 1.03}] [expr {$dbottom + 1.03}] \
@@ -315,6 +501,12 @@ proc halfnets {row side} {
                 set found VDD
                 foreach spec [lrange $entry 2 end] { lappend found {*}[lrange $spec 2 5] }
             }
+            ring {
+                set found [lindex $entry 1]
+                foreach pair [lrange $entry 2 end] {
+                    foreach spec $pair { lappend found {*}[lrange $spec 2 5] }
+                }
+            }
             resistors {
                 set found VSS
                 foreach spec [lrange $entry 1 end] { lappend found {*}[lrange $spec 3 4] }
@@ -355,36 +547,64 @@ foreach net $upper index [lsearch -all $upper *] {
     set track(p,$net) [ongrid [expr {$ctop - 0.8 - $index * $pitch}]]
 }
 
-# P row, one n-well over every device tied to VDD
-set x $start
+# the rows, piece by piece between their align entries
+proc pieces {row} {
+    set pieces {}
+    set piece {}
+    foreach entry $row {
+        if {$entry eq "align"} {
+            lappend pieces $piece
+            set piece {}
+        } else {
+            lappend piece $entry
+        }
+    }
+    return [lappend pieces $piece]
+}
+
+if {[llength [pieces $prow]] != [llength [pieces $nrow]]} {
+    puts stderr "the rows differ in their align entries"
+    exit 1
+}
+
+# both rows, with one n-well over every P device tied to VDD
+set xp $start
+set xn $start
 set wellend {}
 set rowtop $pbottom
-foreach entry $prow {
-    switch [lindex $entry 0] {
-        mos {
-            set x [expr {[mos [lrange $entry 1 end] p $x $pbottom] + 0.8}]
-            if {$wellend eq ""} { set rowtop [expr {max($rowtop, $pbottom + $height)}] }
-        }
-        well {
-            set wellend [expr {$x - 0.8}]
-            set x [expr {$x + 1.5}]
-        }
-        cap {
-            set x [expr {[cap [lrange $entry 1 end] [expr {$x + 2.0}] $pbottom] + 2.0}]
+foreach ppiece [pieces $prow] npiece [pieces $nrow] {
+    foreach entry $ppiece {
+        switch [lindex $entry 0] {
+            mos {
+                set xp [expr {[mos [lrange $entry 1 end] p $xp $pbottom] + 0.8}]
+                if {$wellend eq ""} { set rowtop [expr {max($rowtop, $pbottom + $height)}] }
+            }
+            ring {
+                set xp [expr {[group [lindex $entry 1] 1 [lrange $entry 2 end] p $xp $pbottom] + 0.8}]
+                if {$wellend eq ""} { set rowtop [expr {max($rowtop, $pbottom + $height)}] }
+            }
+            well {
+                set wellend [expr {$xp - 0.8}]
+                set xp [expr {$xp + 1.5}]
+            }
+            cap {
+                set xp [expr {[cap [lrange $entry 1 end] [expr {$xp + 2.0}] $pbottom] + 2.0}]
+            }
         }
     }
+
+    foreach entry $npiece {
+        switch [lindex $entry 0] {
+            mos { set xn [expr {[mos [lrange $entry 1 end] n $xn $ntop] + 0.8}] }
+            ring { set xn [expr {[group [lindex $entry 1] 1 [lrange $entry 2 end] n $xn $ntop] + 0.8}] }
+            island { set xn [island [lindex $entry 1] [lrange $entry 2 end] $xn $ntop] }
+            resistors { set xn [expr {[resistors [lrange $entry 1 end] [expr {$xn + 1.0}] $ntop] + 1.0}] }
+        }
+    }
+
+    set xp [set xn [expr {max($xp, $xn)}]]
 }
 rect nwell $start $pbottom $wellend $rowtop
-
-# N row
-set x $start
-foreach entry $nrow {
-    switch [lindex $entry 0] {
-        mos { set x [expr {[mos [lrange $entry 1 end] n $x $ntop] + 0.8}] }
-        island { set x [island [lrange $entry 2 end] $x $ntop] }
-        resistors { set x [expr {[resistors [lrange $entry 1 end] [expr {$x + 1.0}] $ntop] + 1.0}] }
-    }
-}
 
 # stubs may not share a column within a half of the channel
 foreach side {p n} {
@@ -397,20 +617,29 @@ foreach side {p n} {
     }
 }
 
-# Each net used in both halves joins them on one metal3 column near the middle of its
-# stubs, in a column that keeps a pitch from every stub and every other joint, so that
-# no track runs further than its own devices.
+# Each net used in both halves joins them on one metal3 column where the spans of its stubs
+# in the two halves overlap, or else in the gap between them, in a column that keeps a pitch
+# from every stub and every other joint, so that no track runs further than its own devices.
 set taken [lmap item $stubs {lindex $item 2}]
 foreach net $joints {
-    set xs [lsort -real [lmap item [lsearch -all -inline -index 0 $stubs $net] {lindex $item 2}]]
-    set middle [lindex $xs [expr {[llength $xs] / 2}]]
-    for {set k 0} {1} {incr k} {
+    foreach side {p n} {
+        set xs [lsort -real [lmap item [lsearch -all -inline -index 1 \
+            [lsearch -all -inline -index 0 $stubs $net] $side] {lindex $item 2}]]
+        set low($side) [lindex $xs 0]
+        set high($side) [lindex $xs end]
+    }
+    set middle [expr {(max($low(p), $low(n)) + min($high(p), $high(n))) / 2.0}]
+    for {set k 0} {$k < 2000} {incr k} {
         set x [ongrid [expr {$middle + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.05}]]
         set clear 1
         foreach other $taken {
             if {abs($other - $x) < $pitch - 0.001} { set clear 0; break }
         }
         if {$clear} break
+    }
+    if {!$clear} {
+        puts stderr "no column for the joint of $net"
+        exit 1
     }
     set joint($net) $x
     lappend taken $x

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Runs the dc, zout, wake and supply benches at the crossings of supply and temperature; writes doc/crossings.md.
+# Runs the dc, margins, zout, wake and supply benches at the crossings of supply and temperature; writes doc/crossings.md.
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 
-set config signoff/chorus_node.toml
+set config signoff/chorus_node_schematic.toml
 set top build/crossings
 set document doc/crossings.md
 set parallel 2
@@ -15,7 +15,8 @@ set temperatures {-20 85}
 
 # figures kept from each bench, in the order of the document
 set kept {
-    dc {inl_pct sat_margin_mv offset_ua}
+    dc {inl_pct offset_ua}
+    margins {sat_margin_mv}
     zout {diz_na}
     wake {wake_us band_excursion_ua edge_charge_pc}
     supply {idd_ua ipd_na iz_pd_na xd_pd_mv}
@@ -155,9 +156,9 @@ foreach run $runs {
 set lines {}
 lappend lines "# Crossings of the supply and temperature ranges" ""
 lappend lines "The corners of the configuration pair the ends of the supply and temperature ranges\
-    (ss_cold at 1.62 V and -20 °C, ff_hot at 1.98 V and 85 °C). Here the dc, zout, wake and\
-    supply benches run at all four pairings of those ends, once with ss transistors and once\
-    with ff transistors. Both use res and cap low, because low resistance raises the bias currents\
+    (ss_cold at 1.62 V and -20 °C, ff_hot at 1.98 V and 85 °C). Here the dc, margins, zout,\
+    wake and supply benches of signoff/chorus_node_schematic.toml run at all four pairings of\
+    those ends, once with ss transistors and once with ff transistors. Both use res and cap low, because low resistance raises the bias currents\
     and the full-scale current at the nominal code, which costs the most headroom. The ss runs\
     start from the corner ss_lowres and the ff runs from ff_hot, each moved with --at." ""
 lappend lines "Every figure is from the schematic, with no mismatch samples. The worst is the\

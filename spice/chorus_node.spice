@@ -1,7 +1,5 @@
 * chorus_node: the macro, with its loops closed
 
-.include ddcc_core.spice
-
 * Every block with the three loops left open at the core's pins. Only the
 * stability bench uses this level directly.
 .subckt chorus_open VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4

@@ -46,8 +46,8 @@ N 460 600 530 600 {}
 N 530 600 530 570 {}
 N 460 600 460 630 {}
 C {lab_pin.sym} 460 630 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 720 0 1 {name=MTA1 L=4 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 720 0 0 {name=MTA2 L=4 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 720 0 1 {name=MTA1 L=4 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 720 0 0 {name=MTA2 L=4 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 360 720 460 720 {}
 N 460 720 560 720 {}
 N 460 720 460 760 {}
@@ -80,8 +80,8 @@ N 980 600 1050 600 {}
 N 1050 600 1050 570 {}
 N 980 600 980 630 {}
 C {lab_pin.sym} 980 630 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 720 0 1 {name=MTB1 L=4 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 720 0 0 {name=MTB2 L=4 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 720 0 1 {name=MTB1 L=4 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 720 0 0 {name=MTB2 L=4 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 880 720 980 720 {}
 N 980 720 1080 720 {}
 N 980 720 980 760 {}
@@ -105,7 +105,7 @@ N 600 240 1700 240 {}
 N 840 390 840 240 {}
 C {lab_wire.sym} 720 200 0 0 {name=l14 sig_type=std_logic lab=F2}
 C {lab_wire.sym} 720 240 0 0 {name=l15 sig_type=std_logic lab=F1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 720 0 1 {name=MTD L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 720 0 1 {name=MTD L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N -200 560 160 560 {}
 N 160 560 160 660 {}
 N 160 660 160 690 {}
@@ -258,7 +258,8 @@ T {16 kOhm between sources,
 centre tap to the p-well} 80 470 0 0 0.2 0.2 {}
 T {as RA1, RA2} 650 560 0 0 0.2 0.2 {}
 T {split tails, 15 uA each (3x MTD),
-L = 4 for output resistance} 340 800 0 0 0.2 0.2 {}
+L = 4 for output resistance,
+8 um fingers as MTD} 340 800 0 0 0.2 0.2 {}
 T {as MTA1, MTA2} 860 800 0 0 0.2 0.2 {}
 T {tail reference, 5 uA} -120 780 0 0 0.2 0.2 {}
 T {fold source, about 38 uA, 460 um2 for matching,

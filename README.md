@@ -42,54 +42,56 @@ ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mir
 
 ## Results
 
-Figures from `signoff run signoff/chorus_node.toml` on the schematic at four corners: tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). Every block is on transistors and chorus_ctrl is kit standard cells. The run writes the same figures to build/signoff/chorus_node/spec/table.md and values.csv. These figures are all on the schematic core; the extracted core is judged by its own configuration (below).
+The macro is judged by two configurations that share their corners, benches and rows (signoff/chorus_node.benches.toml). `signoff run signoff/chorus_node_schematic.toml` simulates ddcc_core from its six schematic leaves with their wire estimates. `signoff run signoff/chorus_node.toml` simulates it as extracted from its drawing (capacitance only), and the other blocks on their schematics in both. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). chorus_ctrl is kit standard cells. Each cell below gives the schematic figure, then the extracted one. The runs write the same figures to build/signoff/NAME/spec/table.md and values.csv.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
 |---|---|---|---|---|---|---|
-| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.55% | 0.59% | 0.47% | 0.24% | met |
-| INL over ±0.2 V | ≤ 0.5% | 0.13% | 0.23% | 0.05% | 0.24% | met |
-| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 nA | 4.7 nA | 2.1 nA | 6.7 nA | met |
-| −3 dB bandwidth | ≥ 10 MHz | 17.6 MHz | 16.6 MHz | 13.3 MHz | 20.5 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 1.17 µs | 1.69 µs | 0.80 µs | 1.09 µs | met |
-| Active supply current | ≤ 300 µA at tt | 231.3 µA | | | | met |
-| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.4 nA | | met |
-| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.45 µS | 89.74 µS | 111.9 µS | 119.3 µS | met |
-| X-loop phase margin | ≥ 60° | 66.1° | 68.3° | 63.9° | 62.5° | met |
-| P-side regulated-cascode margin | ≥ 45° | 80.1° | 80.7° | 78.8° | 77.6° | met |
-| N-side regulated-cascode margin | ≥ 45° | 78.2° | 80.5° | 75.9° | 77.5° | met |
-| Bias start-up | ≤ 1 µs | 0.41 µs | 0.76 µs | 0.32 µs | 0.65 µs | met |
-| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.52 to +1.50 µA | | | | missed |
-| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.01% | 3.13% | 2.93% | 2.76% | missed |
-| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.46% worst | 0.84% worst, 9 outside | | | missed at ss_cold |
-| Z current in power-down (project row) | ≤ 10 nA | 0.0006 nA | 0.0008 nA | 0.0020 nA | 0.0008 nA | met |
-| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 mV | 0.007 mV | 0.063 mV | 0.006 mV | met |
-| Least saturation margin in the core (project row) | ≥ 0 mV | 84.0 mV | 62.5 mV | 49.3 mV | 52.2 mV | met |
-| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 88.9 µA | 34.3 µA | 94.0 µA | 31.1 µA | missed |
-| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.017 pC | 0.010 pC | 0.028 pC | 0.012 pC | met |
+| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.55 / 0.55% | 0.58 / 0.58% | 0.46 / 0.46% | 0.24 / 0.24% | met |
+| INL over ±0.2 V | ≤ 0.5% | 0.13 / 0.13% | 0.22 / 0.22% | 0.05 / 0.05% | 0.24 / 0.24% | met |
+| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 / 2.8 nA | 4.8 / 4.8 nA | 2.1 / 2.1 nA | 6.8 / 6.8 nA | met |
+| −3 dB bandwidth | ≥ 10 MHz | 17.6 / 16.9 MHz | 16.6 / 15.9 MHz | 13.2 / 12.4 MHz | 20.5 / 19.7 MHz | met |
+| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.16 µs | 1.69 / 1.69 µs | 0.80 / 0.81 µs | 1.09 / 1.10 µs | met |
+| Active supply current | ≤ 300 µA at tt | 231.6 / 231.4 µA | | | | met |
+| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.4 / 117.0 nA | | met |
+| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.45 / 99.45 µS | 89.74 / 89.74 µS | 111.9 / 111.9 µS | 119.4 / 119.4 µS | met |
+| X-loop phase margin | ≥ 60° | 66.0 / 64.8° | 68.2 / 66.8° | 63.8 / 62.3° | 62.4 / 61.0° | met |
+| P-side regulated-cascode margin | ≥ 45° | 80.1 / 76.1° | 80.7 / 76.6° | 78.8 / 75.0° | 77.7 / 73.2° | met |
+| N-side regulated-cascode margin | ≥ 45° | 78.2 / 75.3° | 80.5 / 77.3° | 75.9 / 73.2° | 77.5 / 74.4° | met |
+| Bias start-up | ≤ 1 µs | 0.40 / 0.45 µs | 0.76 / 0.77 µs | 0.32 / 0.34 µs | 0.65 / 0.72 µs | met |
+| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.52 to +1.50 / −1.37 to +1.37 µA | | | | missed |
+| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.00 / 3.00% | 3.13 / 3.13% | 2.92 / 2.93% | 2.76 / 2.76% | missed |
+| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.46 / 0.45% worst | 0.84% worst, 9 outside / 0.69%, 4 outside | | | missed at ss_cold |
+| Z current in power-down (project row) | ≤ 10 nA | 0.0006 / 0.0006 nA | 0.0008 / 0.0008 nA | 0.0020 / 0.0020 nA | 0.0008 / 0.0008 nA | met |
+| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 / 0.006 mV | 0.007 / 0.010 mV | 0.063 / 0.063 mV | 0.006 / 0.008 mV | met |
+| Least saturation margin in the core (project row, schematic only) | ≥ 0 mV | 83.6 mV (Mn) | 62.1 mV (Mp) | 49.6 mV (Mf2) | 51.9 mV (Mp) | met |
+| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 56.2 / 53.1 µA | 34.4 / 42.6 µA | 15.3 / 111.5 µA | 111.2 / 35.1 µA | missed |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.018 / 0.018 pC | 0.010 / 0.011 pC | 0.027 / 0.027 pC | 0.012 / 0.012 pC | met |
 
-The same band is held on the top, supply and startup benches, and is missed there for the same reason (56.1 µA at worst). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
+The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
-The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres. The dc bench also prints the nominal offset at vin = 0: 0.001 µA at tt, −0.003 at ss_cold, 0.025 at ff_hot and −0.008 at ss_lowres.
+The same band is held on the top, supply and startup benches, and is missed there for the same reason (56.1 µA at worst on the schematic, 48.9 µA extracted). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
+
+The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.002 µA at tt, −0.002 at ss_cold, 0.028 at ff_hot and −0.008 at ss_lowres on the schematic, within 3 nA of that extracted.
 
 The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band, but at 1.62 V and 85 °C the P cascodes run in triode at +0.2 V (least margin −62 mV with ff transistors), which is listed.
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 438.1 × 112.4 µm (49,212 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS. With the core extracted (capacitance only) and the other blocks on their schematics, the same run gives core_bandwidth 16.9 MHz at tt, 15.8 MHz at ss_cold and 12.5 MHz at ff_hot (at least 10), met at every corner, and `signoff sim signoff/ddcc_core.toml stability` gives the extracted X loop 66.2° of phase margin at ss_cold and 62.2° at ff_hot. The drawing does not yet have the matching it needs (common-centroid copies with dummies), and the macro's own configuration still simulates the schematic core. A trial `signoff run signoff/chorus_node.toml` with ddcc_core listed extracted met gm_trimmed (0.58% at worst), ΔIz (6.98 nA) and bandwidth (12.5 MHz) at all four corners, with the X loop at 60.3° at ss_lowres, but the dc and supply benches could not read their device figures from the flat extracted netlist, so that configuration was taken back (doc/failures.md).
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 488.4 × 112.4 µm (54,854 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.9 MHz at tt, 15.9 MHz at ss_cold and 12.4 MHz at ff_hot with the core extracted (at least 10). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 100 fF and GN 48 fF of extracted capacitance.
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 
-The picture is written by `make plots` (scripts/plot_layout.py) from the GDS that `make layout` draws. The P row is at the top, the N row at the bottom, the input pairs in their deep n-wells at the lower left and the MIM capacitors at the right; every net runs on its own metal2 track in the channel between the rows, from its first device to its last, and a net used in both rows joins its two tracks on one metal3 column beside its devices.
+The picture is written by `make plots` (scripts/plot_layout.py) from the GDS that `make layout` draws. The P row is at the top, the N row at the bottom, the input pairs in their deep n-wells at the lower left, the two copy groups in their rings at the middle and the MIM capacitors at the right. Every net runs on its own metal2 track in the channel between the rows, from its first device to its last, and a net used in both rows joins its two tracks on one metal3 column beside its devices.
 
 The Verilog-A model, the control logic's Icarus bench and OpenROAD flow, the production trim procedure and the datasheet are not built yet. Every unmet row and every missing part is listed, with its reason, in signoff/pending, which CI prints.
 
 ## Use
 
-The main job, the whole macro at tt (Gm, wake-up time and supply current):
+The main job, the whole macro at tt with the core extracted (Gm, wake-up time and supply current):
 
     make sim
 
-The tests, which build everything from source (the core's layout too), run the project's own tests and `signoff run` on both configurations in signoff/, then print signoff/pending:
+The tests, which build everything from source (the core's layout too), run the project's own tests and `signoff run` on the three configurations in signoff/ (the macro on its schematics, the macro with the core extracted, and the drawn core), then print signoff/pending:
 
     make check
 
@@ -105,6 +107,6 @@ The tests, which build everything from source (the core's layout too), run the p
 | rtl/ | chorus_ctrl, the decoder and power-down logic |
 | scripts/ | synthesis of chorus_ctrl, its SPICE conversion, the generator of rx_trim, and the crossings runner |
 | benches/ | the ngspice decks, their measurements in Tcl and the trim command |
-| signoff/ | the configurations of the macro and of the drawn core, the locked limits and the pending list |
+| signoff/ | the configurations of the macro (schematic and extracted core) and of the drawn core, the benches they share, the locked limits and the pending list |
 | tests/ | tests of the measurements, the trim arithmetic, the conversion and the generated schematic, and the planted faults (one in a circuit, one in the layout) |
 | doc/ | the design review table, the design failures met so far, and the crossings table |
