@@ -113,7 +113,7 @@ Review of the revision
 Review of the first cut and of its repairs
 ------------------------------------------
 
-The first cut was run at the three corners, at seven crossings, over 30 fixed-seed mismatch samples and through mode changes, and the proposed repairs were reviewed by hand against the circuit as built. Figures in the last column come from ``signoff run signoff/chorus_node.toml`` on the schematic at the four corners tt, ss_cold, ff_hot and ss_lowres (ss transistors, res and cap low, 1.62 V, -20 C), unless another run is named.
+The first cut was run at the three corners, at seven crossings, over 30 fixed-seed mismatch samples and through mode changes, and the proposed repairs were reviewed by hand against the circuit as built. Figures in the last column come from ``signoff run signoff/chorus_node_schematic.toml`` at the four corners tt, ss_cold, ff_hot and ss_lowres (ss transistors, res and cap low, 1.62 V, -20 C), after the P cascode bias was redrawn for the hot crossing, unless another run is named. ``signoff run signoff/chorus_node.toml`` is the same macro with ddcc_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +125,15 @@ The first cut was run at the three corners, at seven crossings, over 30 fixed-se
    * - 11: after PD release the copies conduct before the loops settle, so the line sees -58 uA (ss_cold) and +52 uA (ff_hot) for about 0.3 us
      - blocks the duty-cycled use
      - line switch: ZI held at VREF through a timed hold, then joined to Z by one series gate; on entry the gate opens straight from EN. The long excursion is gone, but a spike of about 1 ns remains at the connection (see finding 17)
-     - wake_line_band: 88.9 (tt), 34.3 (ss_cold), 94.0 (ff_hot), 31.1 uA (ss_lowres), open, listed; wake_edge_charge: 0.027 pC at worst, met
+     - wake_line_band: 96.3 (tt), 108.1 (ss_cold), 72.9 (ff_hot), 31.2 uA (ss_lowres), open, listed (87.8 uA at worst extracted); wake_edge_charge: 0.027 pC at worst, met
    * - 12: at ss, res and cap low, 1.62 V, -20 C the P copies and rgc_amp_p's pair run in triode, zout 119.7 nA
      - blocks zout and INL
-     - ss_lowres is a fourth corner; Mp and Mzp at W/L 60 and 240 um2 with DP 0.27 V below VDD; rgc_amp_p a folded cascode; the dc bench prints every device's saturation margin
-     - headroom row: 84.0 (tt), 62.5 (ss_cold), 49.3 (ff_hot), 52.2 mV (ss_lowres); zout 6.7 nA and inl 0.24% at ss_lowres
+     - ss_lowres is a fourth corner; Mp and Mzp at W/L 80 and 320 um2, DP set mostly by an L = 2 diode; rgc_amp_p a folded cascode; the margins bench prints every device's saturation margin
+     - headroom row: 84.4 (tt), 64.2 (ss_cold), 48.4 (ff_hot), 55.9 mV (ss_lowres); zout 6.8 nA and inl 0.24% at ss_lowres; least 31.5 mV over the eight crossings (``make crossings``)
    * - 13: mismatch bends the transfer, INL up to 2.65% at tt, 26 of 30 samples outside
      - blocks INL in production
      - pairs degenerated to a half steer, balanced fold, copies at 240 and 100 um2 with 20 uA idle; the budget below
-     - inl_mismatch: 0.46% worst of 30 at tt (met); 0.84% at ss_cold (open, see finding 22)
+     - inl_mismatch: 0.45% worst of 30 at tt (met, 0.41% extracted); 0.78% at ss_cold (open, see finding 22)
    * - 14: 12.5 nA of line leakage in PD at ff_hot through the off P copy
      - blocks pd_line_free
      - the line switch's series gate is off in PD with ZI clamped to VREF, so Z meets only its off junctions
@@ -141,7 +141,7 @@ The first cut was run at the three corners, at seven crossings, over 30 fixed-se
    * - 15: 0.59 uA of systematic offset at ff_hot
      - costs margin
      - caused by the squeezed fold cascode (finding 18) and the unequal voltages on the two fold branches; removed by the VCP replica and the balanced fold
-     - dc bench offset_ua at vin = 0: 0.0002 (tt), -0.003 (ss_cold), 0.033 (ff_hot), -0.009 uA (ss_lowres)
+     - dc bench offset_ua at vin = 0: 0.005 (tt), -0.001 (ss_cold), 0.050 (ff_hot), -0.006 uA (ss_lowres)
    * - 16: schematics were grids of labelled devices
      - blocks review
      - every leaf redrawn with wires; the nine netlists compared as device sets before and after, all identical
@@ -153,23 +153,23 @@ The first cut was run at the three corners, at seven crossings, over 30 fixed-se
    * - 18: the wider Mp squeezes the fold cascode at ff_hot
      - blocks INL at ff_hot
      - VCP from a replica of Mp (XMPREP) and a cascode replica in its own n-well (XMCR)
-     - headroom row at ff_hot: 49.3 mV, set by the fold sources; inl 0.05% at ff_hot
+     - headroom row at ff_hot: 48.4 mV, set by the fold sources; inl 0.01% at ff_hot
    * - 19: degeneration and larger copies cut the loop's crossover and the bandwidth
      - blocks bandwidth at ss_cold
      - half steer only (pair Gm about 70 uS), tails at 30 uA a pair, compensation raised to 0.8 pF for phase margin
-     - bandwidth: 17.6 (tt), 16.6 (ss_cold), 13.3 (ff_hot), 20.5 MHz (ss_lowres); x_loop_stability at least 62.5 degrees (signoff run signoff/chorus_node.toml, schematic core). Extracted core, after its fold mirror was drawn with one finger width (doc/failures.md): core_bandwidth 16.9 (tt), 15.8 (ss_cold), 12.5 MHz (ff_hot) (signoff run signoff/ddcc_core.toml); X loop 66.2 degrees at ss_cold and 62.2 at ff_hot (signoff sim signoff/ddcc_core.toml stability)
+     - bandwidth: 17.3 (tt), 16.4 (ss_cold), 12.9 (ff_hot), 20.3 MHz (ss_lowres); x_loop_stability at least 61.7 degrees. With the core extracted, after its mirrors were drawn with one finger width each (doc/failures.md): bandwidth 16.8, 15.9, 12.2 and 19.6 MHz and the X loop at least 60.2 degrees (ss_lowres) in signoff run signoff/chorus_node.toml; core_bandwidth 16.8 (tt), 15.9 (ss_cold), 12.2 MHz (ff_hot) in signoff run signoff/ddcc_core.toml
    * - 20: split tails under degeneration lose their Vds at ss_cold
      - blocks INL at ss_cold
      - pairs at W/L 12, tails W = 48, L = 4 (Vdsat about 0.1 V), each pair's p-well on its resistor's centre tap
-     - dc bench sat_mta1_mv and the other tails, inside the headroom row; pair_margin_mv at least 433 mV
+     - margins bench sat_mta1_mv and the other tails, inside the headroom row
    * - 21: rgc_amp_p has no input stage that works at 1.62 V
      - blocks zout at ss_cold
      - NMOS pair folded into lvt PMOS sources 0.23 V below VDD; rgc_amp_n folded the same way, because its PMOS pair fell into triode at ff_hot
-     - zout: 2.8 (tt), 4.7 (ss_cold), 2.1 (ff_hot), 6.6 nA (ss_lowres); zp and zn margins at least 75.9 degrees
+     - zout: 3.3 (tt), 4.9 (ss_cold), 3.1 (ff_hot), 6.8 nA (ss_lowres); zp and zn margins at least 75.9 degrees (71.9 extracted)
    * - 22: at ss_cold every one of 30 samples misses 0.5% INL, worst 14%
      - blocks INL in production
      - the same repairs as finding 13; the slow cold corner is still the hardest, three attempts recorded
-     - inl_mismatch at ss_cold: 0.84% worst, 9 of 30 outside (open, listed)
+     - inl_mismatch at ss_cold: 0.78% worst, 8 of 30 outside (open, listed); 0.72%, 4 outside, extracted
 
 INL and offset budget
 ---------------------

@@ -20,14 +20,14 @@ set prow {
     {mos in_MPREP pfet RPA RPA VDD VDD 60 2 6}
     {mos in_MFPR pfet GNR IBFP GPR VDD 20 1 2}
     {mos ab_MPR2 pfet IBFP IBFP PR1 VDD 20 1 2}
-    {mos ab_MPR1 pfet PR1 PR1 VDD VDD 30 2 3}
-    {mos mp_MPR  pfet IBCPO IBCPO RCP VDD 16 0.5 2}
+    {mos ab_MPR1 pfet PR1 PR1 VDD VDD 40 2 4}
+    {mos mp_MPR  pfet IBCPO IBCPO RCP VDD 48 2 4}
     align
     {mos in_MC2  pfet GP IBCP F2 VDD 64 1 8}
     {mos ab_MFP  pfet GN IBFP GP VDD 20 1 2}
     {ring VDD
-        {{mp_MP   pfet DP GP VDD VDD 120 2 12} {mp_MZP pfet DZP GP VDD VDD 120 2 12}}
-        {{mp_MPC  pfet XD IBCPO DP VDD 80 0.5 8} {mp_MZPC pfet Z CGP DZP VDD 80 0.5 8}}}
+        {{mp_MP   pfet DP GP VDD VDD 160 2 16} {mp_MZP pfet DZP GP VDD VDD 160 2 16}}
+        {{mp_MPC  pfet XD IBCPO DP VDD 240 0.5 24} {mp_MZPC pfet Z CGP DZP VDD 80 0.5 8}}}
     {mos ap_MSD  pfet ap_PB ap_PB VDD VDD 8 1 1}
     {mos ap_MS1  pfet ap_FA ap_PB VDD VDD 8 1 1}
     {mos ap_MS2  pfet ap_FB ap_PB VDD VDD 8 1 1}
@@ -91,11 +91,11 @@ set nrow {
     {mos an_MCA  nfet an_VCA an_VCA an_RCA VSS 4 1 1}
     {resistors
         {in_RCN 0.35 70 RCN VSS}
-        {mp_RCP 0.35 65 VDD RCP}
         {ap_RCA 0.35 50 VDD ap_RCA}
         {an_RCA 0.35 50 an_RCA VSS}
         {in_RA1 1 24 SA1 PWA}
         {in_RA2 1 24 PWA SA2}
+        {mp_RCP 0.35 29 VDD RCP}
         {in_RB1 1 24 SB1 PWB}
         {in_RB2 1 24 PWB SB2}}
 }

@@ -6,7 +6,7 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 set config signoff/chorus_node_schematic.toml
 set top build/crossings
 set document doc/crossings.md
-set parallel 2
+set parallel 4
 
 # transistor corner and the configuration corner that carries it, res and cap low in both
 set processes {ss ss_lowres ff ff_hot}

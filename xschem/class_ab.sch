@@ -9,7 +9,7 @@ C {iopin.sym} -200 0 0 1 {name=p_VDD lab=VDD}
 N -200 0 1500 0 {}
 C {iopin.sym} -200 800 0 1 {name=p_VSS lab=VSS}
 N -200 800 1500 800 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MPR1 L=2 W=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MPR1 L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 220 0 0 {name=MPR2 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 220 70 220 0 {}
 N 220 100 220 70 {}

@@ -46,38 +46,38 @@ The macro is judged by two configurations that share their corners, benches and 
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
 |---|---|---|---|---|---|---|
-| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.55 / 0.55% | 0.58 / 0.58% | 0.46 / 0.46% | 0.24 / 0.24% | met |
-| INL over ±0.2 V | ≤ 0.5% | 0.13 / 0.13% | 0.22 / 0.22% | 0.05 / 0.05% | 0.24 / 0.24% | met |
-| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 2.8 / 2.8 nA | 4.8 / 4.8 nA | 2.1 / 2.1 nA | 6.8 / 6.8 nA | met |
-| −3 dB bandwidth | ≥ 10 MHz | 17.6 / 16.9 MHz | 16.6 / 15.9 MHz | 13.2 / 12.4 MHz | 20.5 / 19.7 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.16 µs | 1.69 / 1.69 µs | 0.80 / 0.81 µs | 1.09 / 1.10 µs | met |
-| Active supply current | ≤ 300 µA at tt | 231.6 / 231.4 µA | | | | met |
-| Power-down supply current | ≤ 500 nA at ff_hot | | | 116.4 / 117.0 nA | | met |
-| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.45 / 99.45 µS | 89.74 / 89.74 µS | 111.9 / 111.9 µS | 119.4 / 119.4 µS | met |
-| X-loop phase margin | ≥ 60° | 66.0 / 64.8° | 68.2 / 66.8° | 63.8 / 62.3° | 62.4 / 61.0° | met |
-| P-side regulated-cascode margin | ≥ 45° | 80.1 / 76.1° | 80.7 / 76.6° | 78.8 / 75.0° | 77.7 / 73.2° | met |
-| N-side regulated-cascode margin | ≥ 45° | 78.2 / 75.3° | 80.5 / 77.3° | 75.9 / 73.2° | 77.5 / 74.4° | met |
-| Bias start-up | ≤ 1 µs | 0.40 / 0.45 µs | 0.76 / 0.77 µs | 0.32 / 0.34 µs | 0.65 / 0.72 µs | met |
-| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.52 to +1.50 / −1.37 to +1.37 µA | | | | missed |
-| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.00 / 3.00% | 3.13 / 3.13% | 2.92 / 2.93% | 2.76 / 2.76% | missed |
-| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.46 / 0.45% worst | 0.84% worst, 9 outside / 0.69%, 4 outside | | | missed at ss_cold |
+| Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.53 / 0.53% | 0.56 / 0.56% | 0.45 / 0.45% | 0.21 / 0.21% | met |
+| INL over ±0.2 V | ≤ 0.5% | 0.12 / 0.12% | 0.22 / 0.22% | 0.01 / 0.01% | 0.24 / 0.24% | met |
+| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 3.3 / 3.3 nA | 4.9 / 4.9 nA | 3.1 / 3.1 nA | 6.8 / 6.9 nA | met |
+| −3 dB bandwidth | ≥ 10 MHz | 17.3 / 16.8 MHz | 16.4 / 15.9 MHz | 12.9 / 12.2 MHz | 20.3 / 19.6 MHz | met |
+| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.17 µs | 1.69 / 1.69 µs | 0.81 / 0.80 µs | 1.09 / 1.09 µs | met |
+| Active supply current | ≤ 300 µA at tt | 231.9 / 231.8 µA |  |  |  | met |
+| Power-down supply current | ≤ 500 nA at ff_hot |  |  | 133.7 / 135.0 nA |  | met |
+| Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.47 / 99.47 µS | 89.75 / 89.75 µS | 111.92 / 111.91 µS | 119.36 / 119.36 µS | met |
+| X-loop phase margin | ≥ 60° | 65.3 / 64.1° | 67.4 / 66.0° | 63.5 / 61.9° | 61.7 / 60.2° | met |
+| P-side regulated-cascode margin | ≥ 45° | 79.9 / 74.8° | 80.5 / 75.4° | 78.7 / 73.8° | 77.6 / 71.9° | met |
+| N-side regulated-cascode margin | ≥ 45° | 78.3 / 74.5° | 80.5 / 76.5° | 75.9 / 72.4° | 77.5 / 73.5° | met |
+| Bias start-up | ≤ 1 µs | 0.40 / 0.45 µs | 0.76 / 0.77 µs | 0.32 / 0.34 µs | 0.65 / 0.69 µs | met |
+| Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.50 to +1.49 / −1.39 to +1.54 µA | | | | missed |
+| Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.00 / 3.00% | 3.12 / 3.12% | 2.95 / 2.95% | 2.75 / 2.75% | missed |
+| INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.45 / 0.41% worst | 0.78% worst, 8 outside / 0.72%, 4 outside | | | missed at ss_cold |
 | Z current in power-down (project row) | ≤ 10 nA | 0.0006 / 0.0006 nA | 0.0008 / 0.0008 nA | 0.0020 / 0.0020 nA | 0.0008 / 0.0008 nA | met |
-| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 / 0.006 mV | 0.007 / 0.010 mV | 0.063 / 0.063 mV | 0.006 / 0.008 mV | met |
-| Least saturation margin in the core (project row, schematic only) | ≥ 0 mV | 83.6 mV (Mn) | 62.1 mV (Mp) | 49.6 mV (Mf2) | 51.9 mV (Mp) | met |
-| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 56.2 / 53.1 µA | 34.4 / 42.6 µA | 15.3 / 111.5 µA | 111.2 / 35.1 µA | missed |
-| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.018 / 0.018 pC | 0.010 / 0.011 pC | 0.027 / 0.027 pC | 0.012 / 0.012 pC | met |
+| V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 / 0.006 mV | 0.008 / 0.010 mV | 0.085 / 0.086 mV | 0.007 / 0.008 mV | met |
+| Least saturation margin in the core (project row, schematic only) | ≥ 0 mV | 84.4 mV | 64.2 mV | 48.4 mV | 55.9 mV | met |
+| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 96.3 / 84.2 µA | 108.1 / 44.1 µA | 72.9 / 87.8 µA | 31.2 / 44.3 µA | missed |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.015 / 0.014 pC | 0.010 / 0.011 pC | 0.027 / 0.027 pC | 0.012 / 0.009 pC | met |
 
 The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
-The same band is held on the top, supply and startup benches, and is missed there for the same reason (56.1 µA at worst on the schematic, 48.9 µA extracted). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
+The same band is held on the top, supply and startup benches, and is missed there for the same reason (50.9 µA at worst on the schematic, 47.5 µA extracted). The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns; the charge in it is small, but the band row holds every instant. doc/failures.md records the attempts.
 
-The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.002 µA at tt, −0.002 at ss_cold, 0.028 at ff_hot and −0.008 at ss_lowres on the schematic, within 3 nA of that extracted.
+The trim bench picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.005 µA at tt, −0.001 at ss_cold, 0.050 at ff_hot and −0.006 at ss_lowres on the schematic, within 3 nA of that extracted.
 
-The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band, but at 1.62 V and 85 °C the P cascodes run in triode at +0.2 V (least margin −62 mV with ff transistors), which is listed.
+The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band. The least saturation margin is 31.5 mV, in the X-side P cascode with ff transistors at 1.62 V and 85 °C, where the P side has least room (doc/failures.md).
 
 While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 488.4 × 112.4 µm (54,854 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.9 MHz at tt, 15.9 MHz at ss_cold and 12.4 MHz at ff_hot with the core extracted (at least 10). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 100 fF and GN 48 fF of extracted capacitance.
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 519.3 × 112.4 µm (58,331 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.8 MHz at tt, 15.9 MHz at ss_cold and 12.2 MHz at ff_hot with the core extracted (at least 10). signoff still lists that row as open, because the ac bench also holds the blocks that are not drawn (signoff/pending). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 122 fF and GN 48 fF of extracted capacitance (coupling capacitors summed per net in that run's netlist).
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 

@@ -138,7 +138,13 @@ Cause: at ff_hot the series gate opens while the PD pin is still rising, so the 
 
 ## P-side cascodes in triode at 1.62 V and 85 °C
 
-Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -25 mV (ss) at 1.62 V and 85 °C, in the X-side and Z-side P cascodes at +0.2 V. DP is set by 5 uA in 65 um of res_high_po, and the drop grows with temperature while VDD - XD is only 0.41 V. INL (0.04%) and ΔIz (8.6 nA) still meet their limits there, because the regulated loop holds the Z-side drain. One attempt was taken back: a wide-swing PMOS diode in place of the resistor (W = 26, L = 8 um) gave positive margins everywhere but only 4 to 13 mV at every corner, against 53 mV at ss_lowres with the resistor, which the mismatch run at ss_cold needs more. The crossing stays listed in signoff/pending.
+Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -25 mV (ss) at 1.62 V and 85 °C, in the X-side and Z-side P cascodes at +0.2 V. DP is set by 5 uA in 65 um of res_high_po, and the drop grows with temperature while VDD - XD is only 0.41 V. INL (0.04%) and ΔIz (8.6 nA) still meet their limits there, because the regulated loop holds the Z-side drain. One attempt was taken back: a wide-swing PMOS diode in place of the resistor (W = 26, L = 8 um) gave positive margins everywhere but only 4 to 13 mV at every corner, against 53 mV at ss_lowres with the resistor, which the mismatch run at ss_cold needs more.
+
+Where the room goes (scratch operating points at +0.2 V and 1.62 V, built from the signoff run folders, ff transistors): the loop holds XD at 1.2 V, so VDD − XD is about 0.41 V at any temperature. From −20 to 85 °C the copy MP's Vdsat rises from 0.167 to 0.222 V and the cascode MPC's from 0.105 to 0.172 V, while VDD − DP grows from 0.222 to 0.299 V, almost all of it in the resistor (its bias current rises 29% and res_high_po adds about 5%). At 85 °C only 15 mV is left for both devices together. MPR's Vth cancels MPC's, so the diode adds no slope of its own. The Z-side cascode MZPC had 236 mV or more, because its amplifier drives its gate.
+
+Second attempt (taken back): MPC W 80 to 240 um, MPR from W 16, L 0.5 to W 48, L 2, and RCP 65 to 28 um, so that most of VDD − DP comes from the longer diode's Vth and rises with temperature about as fast as the copies' Vdsat. Every margin at the eight crossings was positive (36.8 mV at ff, 1.62 V, 85 °C), but the cold MP margin fell (ss_cold 62.5 to 47.4 mV) and the mismatch run at ss_cold rose to 0.91% worst, 10 samples outside.
+
+Third attempt (kept): the second, plus MP and MZP W 120 to 160 um (Vdsat about 20 mV lower), class_ab's replica MPR1 W 30 to 40 um so that it stays a quarter of MP and the idle current holds, and RCP 29 um. The copies are drawn as 16 fingers of 10 um, MPC as 24 and MZPC as 8, and the schematic now gives the same finger counts, so the drawn copies model as the schematic ones do. `make crossings` then gives a positive margin at all eight crossings, least 31.5 mV in MPC with ff transistors at 1.62 V and 85 °C (62.3 mV with ss there), with INL at most 0.24% and ΔIz at most 8.3 nA. `signoff run signoff/chorus_node_schematic.toml` gives the headroom row 84.4, 64.2, 48.4 and 55.9 mV at tt, ss_cold, ff_hot and ss_lowres, and the mismatch run at ss_cold 0.78% worst with 8 samples outside, against 0.84% and 9 before.
 
 ## The extracted core loses the X loop's phase margin and its bandwidth
 
@@ -152,7 +158,7 @@ Where the rest goes (scratch operating points of the ss_cold ac deck, extracted 
 
 Tried: signoff/chorus_node.toml with ddcc_core as a leaf with its layout key (the six leaves dropped, the trim bench's cell list to match, spice/chorus_node.spice no longer including spice/ddcc_core.spice), then `signoff run signoff/chorus_node.toml`. With the core extracted, gm_trimmed (0.58% at worst, ss_cold), zout (6.98 nA, ss_lowres) and bandwidth (12.5 MHz, ff_hot) were met at all four corners, and the X loop kept 60.3 degrees at ss_lowres. Cause of the failure: the dc bench reads each device's Vds and Vdsat, and the supply bench the class-AB quiescent current, by the schematic's hierarchical names (xcore.xinput.xma1 and so on); the extracted netlist is flat with its own device names, so inl, headroom, idd_active, idd_pd, pd_line_free and pd_x_held gave no value. The planted fault on rgc_amp_p patches its schematic, which the extracted core no longer reads, so it was not caught. Fix, still open: the dc and supply benches take those figures from terminal currents and node voltages that the extracted core keeps (its pins, and nets the layout labels), and the planted fault moves to the layout script. The trial configuration was taken back; extracted_in_macro stays listed.
 
-Fix: the benches that the extracted core must pass now read only pins and labelled nets. The dc bench takes the transfer alone, and the saturation margins and the copies' quiescent current moved to a margins bench that runs on the schematic core only. The macro now has two configurations that share signoff/chorus_node.benches.toml: signoff/chorus_node.toml with ddcc_core extracted (its six leaves dropped, spice/chorus_node.spice no longer including the core, the trim bench's cell list to match) and signoff/chorus_node_schematic.toml with the six leaves, the margins bench, the headroom row and the planted rgc_amp_p fault. With the drawing of the next section, `signoff run signoff/chorus_node.toml` meets gm_trimmed (0.58% at worst), zout (6.84 nA) and bandwidth (12.4 MHz) at all four corners, and the X loop keeps 61.0 degrees at ss_lowres.
+Fix: the benches that the extracted core must pass now read only pins and labelled nets. The dc bench takes the transfer alone, and the saturation margins and the copies' quiescent current moved to a margins bench that runs on the schematic core only. The macro now has two configurations that share signoff/chorus_node.benches.toml: signoff/chorus_node.toml with ddcc_core extracted (its six leaves dropped, spice/chorus_node.spice no longer including the core, the trim bench's cell list to match) and signoff/chorus_node_schematic.toml with the six leaves, the margins bench, the headroom row and the planted rgc_amp_p fault. With the drawing as it now stands (common-centroid copies, and the P cascode bias of the hot crossing), `signoff run signoff/chorus_node.toml` meets gm_trimmed (0.56% at worst), zout (6.9 nA) and bandwidth (12.2 MHz) at all four corners, and the X loop keeps 60.2 degrees at ss_lowres.
 
 ## The tail mirror was drawn in two finger widths
 
