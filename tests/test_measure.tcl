@@ -249,35 +249,17 @@ proc write_record {name header rows} {
     close $channel
 }
 
-# dc: a bowed transfer with 0.5 uA of offset; pair devices at 0.9 V of margin but
-# ma1 at 0.7 V; a PMOS copy with negative vds and vdsat, least margin 30 mV at -0.2 V
-proc write_dc {with_vdsat} {
-    set devices {xcore.xinput.xma1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xma2.msky130_fd_pr__nfet_01v8_lvt
-        xcore.xinput.xmb1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmb2.msky130_fd_pr__nfet_01v8_lvt
-        xcore.xmirp.xmzp.msky130_fd_pr__pfet_01v8_lvt}
-    set header {time vin iz}
-    foreach device $devices {
-        lappend header "@m.xbench.xdut.xmacro.$device\[vds\]"
-        if {$with_vdsat} {
-            lappend header "@m.xbench.xdut.xmacro.$device\[vdsat\]"
-        }
-    }
+# dc: a bowed transfer with 0.5 uA of offset
+proc write_dc {} {
     set rows {}
     for {set i -2} {$i <= 400} {incr i} {
         set vin [expr {$i < 0 ? -0.2 : -0.2 + $i * 0.001}]
         set iz [expr {100e-6 * $vin + 0.5e-6 + 0.2e-6 * ($vin / 0.2) ** 2}]
-        set row [list [expr {($i + 2) * 1e-5}] $vin $iz]
-        foreach {vds vdsat} [list 0.8 0.1 1.0 0.1 1.0 0.1 1.0 0.1 [expr {-0.33 - 0.5 * $vin}] -0.2] {
-            lappend row $vds
-            if {$with_vdsat} {
-                lappend row $vdsat
-            }
-        }
-        lappend rows $row
+        lappend rows [list [expr {($i + 2) * 1e-5}] $vin $iz]
     }
-    write_record dc.txt $header $rows
+    write_record dc.txt {time vin iz} $rows
 }
-write_dc 1
+write_dc
 set figures [post dc]
 set squares {}
 for {set i -20} {$i <= 20} {incr i} {
@@ -287,11 +269,44 @@ set bow_pct [expr {100.0 * 0.2e-6 * (1.0 - [measure::mean $squares]) / 20e-6}]
 check post_dc_inl [expr {[dict exists $figures inl_pct] && [near [dict get $figures inl_pct] $bow_pct 1e-4]}] $figures
 check post_dc_offset [expr {[dict exists $figures offset_ua] && [near [dict get $figures offset_ua] 0.5 1e-5]}]
 check post_dc_slope [expr {[dict exists $figures slope_us] && [near [dict get $figures slope_us] 100 1e-3]}]
-check post_dc_pair [expr {[dict exists $figures pair_margin_mv] && [near [dict get $figures pair_margin_mv] 700 1e-3]}]
-check post_dc_pmos [expr {[dict exists $figures sat_mzp_mv] && [near [dict get $figures sat_mzp_mv] 30 1e-3]}]
-check post_dc_least [expr {[dict exists $figures sat_margin_mv] && [near [dict get $figures sat_margin_mv] 30 1e-3]}]
-write_dc 0
-check post_dc_no_vdsat [expr {[lindex [post dc] 0] eq "failed"}]
+
+# margins: pair devices at 0.9 V of margin but ma1 at 0.7 V; a PMOS copy with negative
+# vds and vdsat, least margin 30 mV at -0.2 V; copy currents of 25 uA, the P one negative
+proc write_margins {with_vdsat} {
+    set devices {xcore.xinput.xma1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xma2.msky130_fd_pr__nfet_01v8_lvt
+        xcore.xinput.xmb1.msky130_fd_pr__nfet_01v8_lvt xcore.xinput.xmb2.msky130_fd_pr__nfet_01v8_lvt
+        xcore.xmirp.xmzp.msky130_fd_pr__pfet_01v8_lvt}
+    set header {time vin iz iq_p iq_n}
+    foreach device $devices {
+        lappend header "@m.xbench.xdut.xmacro.$device\[vds\]"
+        if {$with_vdsat} {
+            lappend header "@m.xbench.xdut.xmacro.$device\[vdsat\]"
+        }
+    }
+    set rows {}
+    for {set i -2} {$i <= 400} {incr i} {
+        set vin [expr {$i < 0 ? -0.2 : -0.2 + $i * 0.001}]
+        set iz [expr {100e-6 * $vin}]
+        set row [list [expr {($i + 2) * 1e-5}] $vin $iz -25e-6 [expr {25e-6 + 10e-6 * $vin}]]
+        foreach {vds vdsat} [list 0.8 0.1 1.0 0.1 1.0 0.1 1.0 0.1 [expr {-0.33 - 0.5 * $vin}] -0.2] {
+            lappend row $vds
+            if {$with_vdsat} {
+                lappend row $vdsat
+            }
+        }
+        lappend rows $row
+    }
+    write_record margins.txt $header $rows
+}
+write_margins 1
+set figures [post margins]
+check post_margins_pair [expr {[dict exists $figures pair_margin_mv] && [near [dict get $figures pair_margin_mv] 700 1e-3]}] $figures
+check post_margins_pmos [expr {[dict exists $figures sat_mzp_mv] && [near [dict get $figures sat_mzp_mv] 30 1e-3]}]
+check post_margins_least [expr {[dict exists $figures sat_margin_mv] && [near [dict get $figures sat_margin_mv] 30 1e-3]}]
+check post_margins_copy_p [expr {[dict exists $figures iq_p_ua] && [near [dict get $figures iq_p_ua] 25 1e-4]}]
+check post_margins_copy_n [expr {[dict exists $figures iq_n_ua] && [near [dict get $figures iq_n_ua] 25 1e-4]}]
+write_margins 0
+check post_margins_no_vdsat [expr {[lindex [post margins] 0] eq "failed"}]
 
 # wake: each sign settles as 1 - exp(-t/tau) from 1.2 us, with a dip or bump before
 # it, and falls to 0 over a few ns after PD entry at 7.001 us. PD is released at 1.001 us.
