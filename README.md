@@ -27,7 +27,7 @@ The Z-side copies do not drive the pin directly. They join at an inner node ZI, 
              pd_switches: XD to VREF, GP and CGP to VDD, GN and CGN to VSS in power-down
 ```
 
-ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mirrors and their amplifiers, with XS, CGP_AMP and CGN_AMP brought out apart from XD, CGP and CGN. spice/chorus_node.spice joins them, so the stability bench can open each loop.
+ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mirrors and their amplifiers, with XS, CGP_AMP and CGN_AMP brought out apart from XD, CGP and CGN. spice/chorus_node.spice joins the blocks and the core, so the stability bench can open each loop. It does not include the core itself: signoff supplies ddcc_core from spice/ddcc_core.spice in the schematic configuration and from its extracted drawing in the other.
 
 ## Pins
 
