@@ -158,9 +158,10 @@ lappend lines "# Crossings of the supply and temperature ranges" ""
 lappend lines "The corners of the configuration pair the ends of the supply and temperature ranges\
     (ss_cold at 1.62 V and -20 °C, ff_hot at 1.98 V and 85 °C). Here the dc, margins, zout,\
     wake and supply benches of signoff/chorus_node_schematic.toml run at all four pairings of\
-    those ends, once with ss transistors and once with ff transistors. Both use res and cap low, because low resistance raises the bias currents\
-    and the full-scale current at the nominal code, which costs the most headroom. The ss runs\
-    start from the corner ss_lowres and the ff runs from ff_hot, each moved with --at." ""
+    those ends, once with ss transistors and once with ff transistors. Both use res and cap\
+    low, because low resistance raises the bias currents and the full-scale current at the\
+    nominal code, which costs the most headroom. The ss runs start from the corner ss_lowres\
+    and the ff runs from ff_hot, each moved with --at." ""
 lappend lines "Every figure is from the schematic, with no mismatch samples. The worst is the\
     greatest figure, except for sat_margin_mv, where it is the least, and offset_ua, where it\
     is the one of greatest magnitude." ""

@@ -142,7 +142,7 @@ Cause: `make crossings` showed the least saturation margin at -62 mV (ff) and -2
 
 Where the room goes (scratch operating points at +0.2 V and 1.62 V, built from the signoff run folders, ff transistors): the loop holds XD at 1.2 V, so VDD − XD is about 0.41 V at any temperature. From −20 to 85 °C the copy MP's Vdsat rises from 0.167 to 0.222 V and the cascode MPC's from 0.105 to 0.172 V, while VDD − DP grows from 0.222 to 0.299 V, almost all of it in the resistor (its bias current rises 29% and res_high_po adds about 5%). At 85 °C only 15 mV is left for both devices together. MPR's Vth cancels MPC's, so the diode adds no slope of its own. The Z-side cascode MZPC had 236 mV or more, because its amplifier drives its gate.
 
-Second attempt (taken back): MPC W 80 to 240 um, MPR from W 16, L 0.5 to W 48, L 2, and RCP 65 to 28 um, so that most of VDD − DP comes from the longer diode's Vth and rises with temperature about as fast as the copies' Vdsat. Every margin at the eight crossings was positive (36.8 mV at ff, 1.62 V, 85 °C), but the cold MP margin fell (ss_cold 62.5 to 47.4 mV) and the mismatch run at ss_cold rose to 0.91% worst, 10 samples outside.
+Second attempt (taken back): MPC W 80 to 240 um, MPR from W 16, L 0.5 to W 48, L 2, and RCP 65 to 28 um, so that most of VDD − DP comes from the longer diode's Vth and rises with temperature about as fast as the copies' Vdsat. Every margin at the eight crossings was positive (36.8 mV at ff, 1.62 V, 85 °C), but the cold MP margin fell (ss_cold 62.5 to 47.4 mV) and the mismatch run at ss_cold rose to 0.91% worst, 10 samples outside. These figures are from `signoff sim signoff/chorus_node.toml dc` at each crossing and corner, and with `--samples 30` at ss_cold, in a scratch clone while that configuration still simulated the schematic core.
 
 Third attempt (kept): the second, plus MP and MZP W 120 to 160 um (Vdsat about 20 mV lower), class_ab's replica MPR1 W 30 to 40 um so that it stays a quarter of MP and the idle current holds, and RCP 29 um. The copies are drawn as 16 fingers of 10 um, MPC as 24 and MZPC as 8, and the schematic now gives the same finger counts, so the drawn copies model as the schematic ones do. `make crossings` then gives a positive margin at all eight crossings, least 31.5 mV in MPC with ff transistors at 1.62 V and 85 °C (62.3 mV with ss there), with INL at most 0.24% and ΔIz at most 8.3 nA. `signoff run signoff/chorus_node_schematic.toml` gives the headroom row 84.4, 64.2, 48.4 and 55.9 mV at tt, ss_cold, ff_hot and ss_lowres, and the mismatch run at ss_cold 0.78% worst with 8 samples outside, against 0.84% and 9 before.
 
