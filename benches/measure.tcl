@@ -119,6 +119,37 @@ proc measure::value_at {xs ys x} {
     error "x = $x lies outside the data"
 }
 
+# The rows of a record (a dict of columns, one of them time) inside [from, to]
+proc measure::inside {record from to} {
+    set ts [dict get $record time]
+    if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {
+        error "window $from to $to lies outside the data"
+    }
+    set first [lsearch -bisect -real $ts $from]
+    if {[lindex $ts $first] < $from} {
+        incr first
+    }
+    set last [lsearch -bisect -real $ts $to]
+    set window {}
+    dict for {name column} $record {
+        dict set window $name [lrange $column $first $last]
+    }
+    return $window
+}
+
+# The zout bench's ramps of the termination, as vin and the window of each: the
+# line rises at +0.2 V and falls at -0.2 V
+set measure::line_ramps {0.2 {10e-6 0.99e-3} -0.2 {1.01e-3 1.99e-3}}
+
+# Change of Iz between two line voltages, inside [from, to] of a record (time, iz,
+# vz) in which the termination ramps V(Z) across both
+proc measure::line_change {record from to low high} {
+    set window [inside $record $from $to]
+    set vz [dict get $window vz]
+    set iz [dict get $window iz]
+    return [expr {[value_at $vz $iz $high] - [value_at $vz $iz $low]}]
+}
+
 # Pieces of a piecewise-linear record inside [from, to], as {ya yb width} each.
 proc measure::clip {ts ys from to} {
     if {$from >= $to || $from < [lindex $ts 0] || $to > [lindex $ts end]} {

@@ -74,18 +74,10 @@ proc output_change {kind dut prelude} {
             "wrdata ${kind}_zout.txt iz vz"]
     set record [measure::read_columns [file join $folder ${kind}_zout.txt] {time iz vz}]
 
+    lassign $line_ends low high
     set worst 0.0
-    foreach {from to} {10e-6 0.99e-3 1.01e-3 1.99e-3} {
-        set currents {}
-        set voltages {}
-        foreach time [dict get $record time] current [dict get $record iz] voltage [dict get $record vz] {
-            if {$time >= $from && $time <= $to} {
-                lappend currents $current
-                lappend voltages $voltage
-            }
-        }
-        lassign $line_ends low high
-        set change [expr {[measure::value_at $voltages $currents $high] - [measure::value_at $voltages $currents $low]}]
+    foreach {vin window} $measure::line_ramps {
+        set change [measure::line_change $record {*}$window $low $high]
         set worst [expr {max($worst, abs($change))}]
     }
     return [expr {$worst * 1e9}]

@@ -155,13 +155,10 @@ proc post_margins {} {
 
 # Iz where V(Z) itself is 0.6 V and 1.2 V, at each sign of full scale
 proc post_zout {} {
+    set record [data zout.txt {time iz vz}]
     set worst 0.0
-    foreach vin {0.2 -0.2} label {pos neg} {
-        set sweep [data zout$vin-low.txt {iz vz}]
-        set low [measure::value_at [dict get $sweep vz] [dict get $sweep iz] 0.6]
-        set sweep [data zout$vin-high.txt {iz vz}]
-        set high [measure::value_at [dict get $sweep vz] [dict get $sweep iz] 1.2]
-        set change [expr {abs($high - $low) * 1e9}]
+    foreach {vin window} $measure::line_ramps label {pos neg} {
+        set change [expr {abs([measure::line_change $record {*}$window 0.6 1.2]) * 1e9}]
         figure diz_${label}_na $change
         set worst [expr {max($worst, $change)}]
     }

@@ -10,8 +10,9 @@ Vvin VIN 0 0.2
 Ey1 Y1_SRC VREF_SRC VIN 0 0.5
 Ey2 Y2_SRC VREF_SRC VIN 0 -0.5
 
-* PD released at 1 us and asserted at 7 us, so the wake-up record has 6 us to settle
-Vpd PD_LEVEL 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 7u 0 7.002u {vdd})
+* PD released at 1 us and asserted at 4.5 us, so the wake-up record has 3.5 us to
+* settle, well past the 2 us limit, and the line 1.5 us to show it is left alone
+Vpd PD_LEVEL 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 4.5u 0 4.502u {vdd})
 
 Xbench VDD 0 VDRV VREF_SRC Y1_SRC Y2_SRC ZPIN PD_LEVEL bench_macro
 
@@ -24,7 +25,7 @@ Vterm ZTERM 0 0.9
 save i(Vsense) v(xbench.pd)
 foreach vin 0.2 0 -0.2
   alter Vvin dc = $vin
-  tran 2n 9u
+  tran 2n 6u
   let iz = i(Vsense)
   let pd = v(xbench.pd)
   wrdata wake{$vin}.txt iz pd

@@ -87,11 +87,11 @@ proc characterise {corner} {
 
     # output conductance at each sign of full scale
     simulate zout $corner
+    set ramps [record $corner zout zout.txt {time iz vz}]
     set slopes {}
-    foreach vin {0.2 -0.2} {
-        set low [record $corner zout zout$vin-low.txt {iz vz}]
-        set high [record $corner zout zout$vin-high.txt {iz vz}]
-        lappend slopes [model_fit::conductance $low $high]
+    foreach {vin window} $measure::line_ramps {
+        set ramp [measure::inside $ramps {*}$window]
+        lappend slopes [model_fit::conductance $ramp $ramp]
     }
     lassign $slopes positive negative
     dict set parameters g_out_pos $positive

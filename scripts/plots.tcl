@@ -225,20 +225,18 @@ proc draw_ac {} {
 proc draw_zout {} {
     set series {}
     foreach corner $::corners {
-        foreach vin {0.2 -0.2} style {"" "dt 2"} {
-            set sweeps {}
-            foreach end {low high} {
-                set record [plots::record $::extracted zout $corner zout$vin-$end.txt {vz iz}]
-                lappend sweeps [list [dict get $record vz] [dict get $record iz]]
-            }
+        set ramps [plots::record $::extracted zout $corner zout.txt {time vz iz}]
+        foreach {vin window} $measure::line_ramps style {"" "dt 2"} {
+            set ramp [measure::inside $ramps {*}$window]
             set name zout-$corner-$vin
-            plots::write_curves [data_file $name] [plots::change_from 0.6 $sweeps] 1 1e9
+            plots::write_curves [data_file $name] \
+                [plots::change_from 0.6 [list [list [dict get $ramp vz] [dict get $ramp iz]]]] 1 1e9
             lappend series [list [data_file $name] "$corner, vin $vin V" "[lines $corner] $style"]
         }
     }
     gnuplot zout "Change of Iz from its value at V(Z) = 0.6 V, vin = +-0.2 V" \
         [extracted_caption] "V(Z) (V)" "change of Iz (nA)" $series \
-        "set key bottom left font 'sans,8'\nset xrange \[0.5:1.3\]"
+        "set key bottom left font 'sans,8'\nset xrange \[0.55:1.25\]"
 }
 
 # wake: Iz on the pin from PD release

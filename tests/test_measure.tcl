@@ -50,6 +50,19 @@ check value_at_rising [near [measure::value_at {0.5 0.7 0.9} {1 3 5} 0.6] 2 1e-1
 check value_at_falling [near [measure::value_at {0.9 0.7 0.5} {5 3 1} 0.6] 2 1e-12]
 check value_at_outside [fails {measure::value_at {0.5 0.7} {1 3} 1.2} "*outside*"]
 
+# windows of a record, and the change of Iz along a ramp of the termination
+set record [dict create time {0 1 2 3 4} iz {10 11 12 13 14} vz {0.4 0.6 0.8 1.0 1.2}]
+check inside_rows [expr {[dict get [measure::inside $record 0.5 3] iz] eq {11 12 13}}]
+check inside_edges [expr {[dict get [measure::inside $record 1 3] time] eq {1 2 3}}]
+check inside_outside [fails {measure::inside $record 1 5} "*outside the data"]
+check inside_reversed [fails {measure::inside $record 3 1} "*outside the data"]
+# Iz = 10 + 5 (vz - 0.4) in the first window, and the ramp back down in the second
+set ramps [dict create time {0 1 2 3 4 5 6} iz {10 11 12 13 -13 -12 -11} vz {0.4 0.6 0.8 1.2 1.2 0.8 0.6}]
+check line_change_rising [near [measure::line_change $ramps 0 3 0.6 1.2] 2 1e-12]
+check line_change_falling [near [measure::line_change $ramps 4 6 0.6 1.2] -2 1e-12]
+check line_change_short [fails {measure::line_change $ramps 4 6 0.5 1.2} "*outside the data"]
+check line_ramps [expr {[llength $measure::line_ramps] == 4}]
+
 # crossings of a falling and a rising edge
 check crossing_falling [near [measure::crossing {0 1 2 3} {1.8 1.8 0 0} 0.9] 1.5 1e-12]
 check crossing_rising [near [measure::crossing {0 1 2 3} {0 0 1.8 1.8} 0.45] 1.25 1e-12]
@@ -309,6 +322,27 @@ check post_margins_copy_p [expr {[dict exists $figures iq_p_ua] && [near [dict g
 check post_margins_copy_n [expr {[dict exists $figures iq_n_ua] && [near [dict get $figures iq_n_ua] 25 1e-4]}]
 write_margins 0
 check post_margins_no_vdsat [expr {[lindex [post margins] 0] eq "failed"}]
+
+# zout: the termination ramps 0.5 to 1.3 V and back, and Iz loses 5 nA from 0.6 to
+# 1.2 V at +0.2 V and 3 nA at -0.2 V
+set rows {}
+for {set i 0} {$i <= 200} {incr i} {
+    set t [expr {$i * 10e-6}]
+    if {$t <= 1e-3} {
+        set vz [expr {0.5 + 0.8 * max(0.0, $t - 10e-6) / 0.98e-3}]
+        set iz [expr {20e-6 - 5e-9 * ($vz - 0.6) / 0.6}]
+    } else {
+        set vz [expr {1.3 - 0.8 * min(0.98e-3, $t - 1.01e-3) / 0.98e-3}]
+        set iz [expr {-20e-6 + 3e-9 * ($vz - 0.6) / 0.6}]
+    }
+    lappend rows [list $t $iz $vz]
+}
+write_record zout.txt {time iz vz} $rows
+set figures [post zout]
+check post_zout [expr {[dict exists $figures diz_na] && [near [dict get $figures diz_pos_na] 5 1e-6] \
+    && [near [dict get $figures diz_neg_na] 3 1e-6] && [near [dict get $figures diz_na] 5 1e-6]}] $figures
+write_record zout.txt {time iz vz} [lrange $rows 0 150]
+check post_zout_short_record [expr {[lindex [post zout] 0] eq "failed"}]
 
 # wake: each sign settles as 1 - exp(-t/tau) from 1.2 us, with a dip or bump before
 # it, and falls to 0 over a few ns after PD entry at 7.001 us. PD is released at 1.001 us.

@@ -111,7 +111,7 @@ so 1/Gm is linear in the code, as in the circuit. The cubic term is zero at ±0.
 |---|---|
 | R_main, R_step, R_heads, tc1, tc2 | trim bench at −20, 27 and 85 °C: Gm at codes 4 and 28 |
 | I_off, a2, a3 | dc bench: Iz at vin = 0, the even part and the odd part beside the secant |
-| g_out at ±0.2 V | zout bench: Iz at V(Z) = 0.6 and 1.2 V |
+| g_out at ±0.2 V | zout bench: Iz at V(Z) = 0.6 and 1.2 V along a slow ramp of the termination |
 | bandwidth | ac bench |
 | idd_active, idd_down | supply bench |
 | tau_wake | wake bench: wake_us / ln 200 |
@@ -127,7 +127,7 @@ The model bench (benches/model.tcl, a command bench of both macro configurations
 | ff_hot | 0.010% | 0.013 / 0.021% | 3.10 / 3.10 nA | 12.16 / 12.16 MHz |
 | ss_lowres | 0.069% | 0.238 / 0.199% | 6.96 / 6.91 nA | 19.60 / 19.59 MHz |
 
-The model's INL is a fit of a bow and a cubic to the dc bench's 41 points, so it reads up to 0.04% below the transistors' greatest deviation. Its ΔIz comes from the zout bench's two sweeps and the model bench takes the transistors' from one slow ramp of the termination, which is why they differ by up to 1.5%. On the schematic configuration the model, fitted to the extracted core, gives the same Gm within 0.07%.
+The model's INL is a fit of a bow and a cubic to the dc bench's 41 points, so it reads up to 0.04% below the transistors' greatest deviation. The committed parameter sets took g_out from dc sweeps of the termination around 0.6 V and 1.2 V, which the zout bench ran before it took the same slow ramp as the model bench, so the model's ΔIz differs from the transistors' by up to 1.5%. On the schematic configuration the model, fitted to the extracted core, gives the same Gm within 0.07%.
 
 A planted fault generates the trim segments from the kit's 2.85 µm res_high_po cell instead of the 5.73 µm one (tests/faults/rx_trim_segment_width.patch), and model_agreement catches it in the same run.
 

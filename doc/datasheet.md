@@ -108,7 +108,7 @@ The response of Iz/vin into the Z load, from the ac bench:
 
 ![Iz/vin against frequency](ac.png)
 
-The change of Iz as the line moves, from the zout bench. The termination is swept only around the points where V(Z) is 0.6 V and 1.2 V, so the plot has a gap in between.
+The change of Iz as the line moves, from the zout bench. The termination ramps V(Z) from 0.5 V to 1.3 V in 1 ms at vin = +0.2 V and back at −0.2 V, slowly enough that halving the rate moves ΔIz at tt by 0.6% (3.354 nA against 3.334 nA, scratch runs of the bench deck).
 
 ![Change of Iz against V(Z)](zout.png)
 
