@@ -44,15 +44,15 @@ ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mir
 
 ## Results
 
-The macro is judged by two configurations that share their corners, benches and rows (signoff/chorus_node.benches.toml). `signoff run signoff/chorus_node_schematic.toml` simulates ddcc_core from its six schematic leaves with their wire estimates. `signoff run signoff/chorus_node.toml` simulates it as extracted from its drawing (capacitance only), and the other blocks on their schematics in both. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). chorus_ctrl is kit standard cells. Each cell below gives the schematic figure, then the extracted one. The figures are those of one run of .ci/run (both configurations, in a fresh clone of commit 45715f1), which writes them to build/signoff/NAME/spec/table.md and values.csv. The logic rows do not depend on the core, so both configurations give the same figure.
+The macro is judged by two configurations that share their corners, benches and rows (signoff/chorus_node.benches.toml). `signoff run signoff/chorus_node_schematic.toml` simulates ddcc_core from its six schematic leaves with their wire estimates. `signoff run signoff/chorus_node.toml` simulates it as extracted from its drawing (capacitance only), and the other blocks on their schematics in both. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). chorus_ctrl is kit standard cells. Each cell below gives the schematic figure, then the extracted one. The figures are those of one run of .ci/run (both configurations, in a fresh clone of commit 58978e4), which writes them to build/signoff/NAME/spec/table.md and values.csv. The logic rows do not depend on the core, so both configurations give the same figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
 |---|---|---|---|---|---|---|
 | Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.53 / 0.53% | 0.56 / 0.56% | 0.45 / 0.45% | 0.21 / 0.21% | met |
 | INL over ±0.2 V | ≤ 0.5% | 0.12 / 0.12% | 0.22 / 0.22% | 0.01 / 0.01% | 0.24 / 0.24% | met |
-| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 3.3 / 3.3 nA | 4.9 / 4.9 nA | 3.1 / 3.1 nA | 6.8 / 6.9 nA | met |
+| ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 3.3 / 3.4 nA | 4.9 / 5.0 nA | 3.1 / 3.1 nA | 6.9 / 7.0 nA | met |
 | −3 dB bandwidth | ≥ 10 MHz | 17.3 / 16.8 MHz | 16.4 / 15.9 MHz | 12.9 / 12.2 MHz | 20.3 / 19.6 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.17 µs | 1.69 / 1.69 µs | 0.81 / 0.80 µs | 1.09 / 1.09 µs | met |
+| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.17 µs | 1.69 / 1.69 µs | 0.80 / 0.80 µs | 1.09 / 1.10 µs | met |
 | Active supply current | ≤ 300 µA at tt | 231.9 / 231.8 µA |  |  |  | met |
 | Power-down supply current | ≤ 500 nA at ff_hot |  |  | 133.7 / 135.0 nA |  | met |
 | Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.47 / 99.47 µS | 89.75 / 89.75 µS | 111.92 / 111.91 µS | 119.36 / 119.36 µS | met |
@@ -66,11 +66,11 @@ The macro is judged by two configurations that share their corners, benches and 
 | Z current in power-down (project row) | ≤ 10 nA | 0.0006 / 0.0006 nA | 0.0008 / 0.0008 nA | 0.0020 / 0.0020 nA | 0.0008 / 0.0008 nA | met |
 | V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 / 0.006 mV | 0.008 / 0.010 mV | 0.085 / 0.086 mV | 0.007 / 0.008 mV | met |
 | Least saturation margin in the core (project row, schematic only) | ≥ 0 mV | 84.4 mV | 64.2 mV | 48.4 mV | 55.9 mV | met |
-| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 96.8 / 54.2 µA | 91.8 / 91.4 µA | 74.1 / 13.0 µA | 31.2 / 44.3 µA | missed |
-| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.009 / 0.019 pC | 0.010 / 0.010 pC | 0.027 / 0.027 pC | 0.012 / 0.009 pC | met |
-| Line outside its band, top bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 47.1 / 42.3 µA | 57.5 / 48.5 µA | 45.1 / 36.2 µA | missed |
-| Line outside its band, supply bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 48.6 / 41.6 µA | 12.8 / 48.5 µA | 10.2 / 36.4 µA | missed |
-| Line outside its band, startup bench (project row) | ≤ 0 µA | 52.9 / 47.4 µA | 47.4 / 44.9 µA | 38.7 / 47.5 µA | 46.7 / 22.0 µA | missed |
+| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 96.3 / 84.5 µA | 88.1 / 110.6 µA | 98.7 / 13.0 µA | 31.2 / 44.3 µA | missed |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.015 / 0.014 pC | 0.010 / 0.011 pC | 0.027 / 0.027 pC | 0.012 / 0.009 pC | met |
+| Line outside its band, top bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 22.7 / 29.0 µA | 55.9 / 3.2 µA | 10.2 / 9.0 µA | missed |
+| Line outside its band, supply bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 22.7 / 29.0 µA | 55.9 / 16.5 µA | 10.2 / 9.0 µA | missed |
+| Line outside its band, startup bench (project row) | ≤ 0 µA | 28.6 / 26.7 µA | 47.3 / 44.9 µA | 59.2 / 37.8 µA | 44.3 / 43.5 µA | missed |
 | Verilog-A model against transistors, Gm at codes 0, 17, 31 | ≤ 1% | 0.004 / 0.004% | 0.039 / 0.038% | 0.016 / 0.010% | 0.069 / 0.069% | met |
 | Logic bench failures, RTL, netlist and model (Icarus, tt) | 0 | 0 / 0 | | | | met |
 | Unknown logic outputs after power-up (Icarus, tt) | 0 | 0 / 0 | | | | met |
@@ -80,7 +80,7 @@ The macro is judged by two configurations that share their corners, benches and 
 
 The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
-The line-band rows miss on every bench for one reason. The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns. The charge in it is small, but the band row holds every instant. The spike is narrower than the benches' time step, so its sampled peak moves from run to run with small changes elsewhere: the wake bench at ss_cold read 108.1 µA on the schematic in the previous run and 91.8 µA in this one, with the logic's netlist now written by Yosys and no change to the analog blocks. doc/failures.md records the attempts.
+The line-band rows miss on every bench for one reason. The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns. The charge in it is small, but the band row holds every instant. The spike is narrower than the benches' time step, so its sampled peak moves from run to run with small changes elsewhere. With the core extracted, the wake bench at ss_cold read 91.4 µA in the .ci/run of commit 45715f1 and 110.6 µA in that of 58978e4, and the top bench at ff_hot 48.5 µA and 3.2 µA. Between the two, the wake record was shortened and ngspice moved to the KLU solver, with no change to the analog blocks. doc/failures.md records the attempts.
 
 The trim bench writes its two measured points to trim_measured.txt in its run folder and takes the code from the production procedure (below), so gm_trimmed judges that procedure. It picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.005 µA at tt, −0.001 at ss_cold, 0.050 at ff_hot and −0.006 at ss_lowres on the schematic, within 3 nA of that extracted.
 
@@ -184,7 +184,7 @@ The tests, which build everything from source (the core's layout too), run the p
 
     make check
 
-One `make check` took 42.5 minutes on 8 cores in the last .ci/run (261 CPU-minutes, with a `make plots` run sharing two of the cores for most of it). Other targets: `make model` compiles the Verilog-A model, `make model-params` fits its parameters from the corner benches, `make trim MEASURED=file` runs the production trim, `make logic` and `make flow` run the logic bench and the OpenROAD flow at tt, `make plots` draws the datasheet's plots and `make crossings` runs the crossings table.
+One `make check` took 24.9 minutes on 8 cores in the .ci/run of commit 58978e4 (166 CPU-minutes, nothing else running). Other targets: `make model` compiles the Verilog-A model, `make model-params` fits its parameters from the corner benches, `make trim MEASURED=file` runs the production trim, `make logic` and `make flow` run the logic bench and the OpenROAD flow at tt, `make plots` draws the datasheet's plots and `make crossings` runs the crossings table.
 
 `signoff` is a required tool: it is the project's sign-off and is installed on the project's machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The build also needs ngspice, xschem, Yosys, Magic, OpenVAF, Icarus Verilog, the ORFS flow under $FLOW_HOME with its OpenROAD, KLayout, Tcl and the SKY130 kit under $PDK_ROOT.
 
