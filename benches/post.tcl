@@ -173,13 +173,17 @@ proc post_ac {} {
 
 # Wake-up: from the PD pin's falling edge until Iz stays within 0.5% of its final
 # value, the mean of the last 0.5 us before PD entry, at either sign of full scale.
-# The line: Iz outside its band from 20 ns after each PD edge on, and the charge
-# outside it within those 20 ns, at every vin.
+# A run that also judges the line (it writes the vin = 0 record) gives Iz outside
+# its band from 20 ns after each PD edge on, and the charge outside it within
+# those 20 ns, at every vin.
 proc post_wake {} {
+    set band [file exists [file join $::folder wake0.txt]]
+    set inputs [expr {$band ? {0.2 0 -0.2} : {0.2 -0.2}}]
     set worst_wake 0.0
     set worst_band 0.0
     set worst_charge 0.0
-    foreach vin {0.2 0 -0.2} label {pos zero neg} {
+    foreach vin $inputs {
+        set label [dict get {0.2 pos 0 zero -0.2 neg} $vin]
         set wave [data wake$vin.txt {time iz pd}]
         set time [dict get $wave time]
         set iz [dict get $wave iz]
@@ -195,25 +199,30 @@ proc post_wake {} {
             figure wake_${label}_us [expr {$settle * 1e6}]
             set worst_wake [expr {max($worst_wake, $settle * 1e6)}]
         }
+        if {!$band} {
+            continue
+        }
 
         set line [measure::line_disturbance $time $iz $release $entry [lindex $time end] \
             $final $::band_margin $::blank]
         foreach edge {release entry} {
-            set band [expr {[dict get $line band_$edge] * 1e6}]
+            set excursion [expr {[dict get $line band_$edge] * 1e6}]
             set charge [expr {[dict get $line charge_$edge] * 1e12}]
-            figure band_${edge}_${label}_ua $band
+            figure band_${edge}_${label}_ua $excursion
             figure charge_${edge}_${label}_pc $charge
-            set worst_band [expr {max($worst_band, $band)}]
+            set worst_band [expr {max($worst_band, $excursion)}]
             set worst_charge [expr {max($worst_charge, $charge)}]
         }
     }
     figure wake_us $worst_wake
-    figure band_excursion_ua $worst_band
-    figure edge_charge_pc $worst_charge
+    if {$band} {
+        figure band_excursion_ua $worst_band
+        figure edge_charge_pc $worst_charge
+    }
 }
 
 proc post_supply {} {
-    set wave [data supply.txt {time idd iz vz pd xd_offset gp_gn}]
+    set wave [data supply.txt {time idd iz vz pd xd_offset gp_gn vzi}]
     set time [dict get $wave time]
     foreach {name column from to scale} {
         idd_ua idd 4.5e-6 5.5e-6 1e6
@@ -223,10 +232,13 @@ proc post_supply {} {
         figure $name [expr {[measure::window_mean $time [dict get $wave $column] $from $to] * $scale}]
     }
 
-    # the line in power-down, at V(Z) of 0.6 V and 1.2 V, and X against VREF
+    # the line and the copies' node ZI in power-down, at V(Z) of 0.9, 0.6 and 1.2 V,
+    # and X against VREF
+    figure zi_pd_v [measure::window_mean $time [dict get $wave vzi] 14e-6 15.5e-6]
     set worst 0.0
     foreach {label from to} {low 19e-6 19.9e-6 high 23e-6 23.9e-6} {
         figure vz_pd_${label}_v [measure::window_mean $time [dict get $wave vz] $from $to]
+        figure zi_pd_${label}_v [measure::window_mean $time [dict get $wave vzi] $from $to]
         set current [expr {abs([measure::window_mean $time [dict get $wave iz] $from $to]) * 1e9}]
         figure iz_pd_${label}_na $current
         set worst [expr {max($worst, $current)}]

@@ -21,7 +21,7 @@ Cload ZLOAD 0 2p
 
 .control
 save i(Vdd) i(Vsense) v(ZPIN) v(xbench.pd) v(xbench.vref) v(xbench.xdut.xd)
-+ v(xbench.xdut.xmacro.gp) v(xbench.xdut.xmacro.gn)
++ v(xbench.xdut.xmacro.gp) v(xbench.xdut.xmacro.gn) v(xbench.xdut.xmacro.zi)
 tran 4n 24u
 let idd = -i(Vdd)
 let iz = i(Vsense)
@@ -29,6 +29,7 @@ let vz = v(ZPIN)
 let pd = v(xbench.pd)
 let xd_offset = v(xbench.xdut.xd) - v(xbench.vref)
 let gp_gn = v(xbench.xdut.xmacro.gp) - v(xbench.xdut.xmacro.gn)
-wrdata supply.txt idd iz vz pd xd_offset gp_gn
+let vzi = v(xbench.xdut.xmacro.zi)
+wrdata supply.txt idd iz vz pd xd_offset gp_gn vzi
 .endc
 .end

@@ -399,7 +399,13 @@ foreach {case fast slow} {pos_faster 0.2 -0.2 neg_faster -0.2 0.2} {
     }
     check post_wake_$case $ok $figures
 }
+# a run that does not judge the line writes no vin = 0 record and gives the wake-up alone
 file delete [file join $scratch wake0.txt]
+set figures [post wake]
+check post_wake_without_band [expr {[dict exists $figures wake_us] && [near [dict get $figures wake_us] \
+    [expr {0.199 + 0.2 * log(200)}] 3e-3] && ![dict exists $figures band_excursion_ua] \
+    && ![dict exists $figures edge_charge_pc]}] $figures
+file delete [file join $scratch wake-0.2.txt]
 check post_wake_missing_run [expr {[lindex [post wake] 0] eq "failed"}]
 
 file delete -force $scratch
