@@ -96,26 +96,33 @@ while {$finished < [llength $runs]} {
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
-# figures from each run's post log
+# figures from each run's post log; the wake bench runs once for the wake-up and
+# once at each line voltage, and every figure kept from it is the worst of them
 set values [dict create]
 foreach run $runs {
     set bench [dict get $run bench]
     set crossing [dict get $run crossing]
     set logs [glob -nocomplain [dict get $run out]/spec/$bench/*/post.log]
-    if {[llength $logs] != 1} {
+    if {[llength $logs] == 0 || ([llength $logs] > 1 && $bench ne "wake")} {
         lappend failures "$crossing $bench: expected one post.log, found [llength $logs]"
         continue
     }
-    set channel [open [lindex $logs 0]]
     set printed [dict create]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set printed $name $value
+    foreach log $logs {
+        set channel [open $log]
+        foreach line [split [read $channel] "\n"] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                if {![measure::is_number $value]} {
+                    lappend failures "$crossing $bench: $name = $value in $log"
+                } elseif {![dict exists $printed $name] || $value > [dict get $printed $name]} {
+                    dict set printed $name $value
+                }
+            }
         }
+        close $channel
     }
-    close $channel
     foreach name [dict get $kept $bench] {
-        if {![dict exists $printed $name] || ![measure::is_number [dict get $printed $name]]} {
+        if {![dict exists $printed $name]} {
             lappend failures "$crossing $bench: no figure $name"
             continue
         }

@@ -244,7 +244,7 @@ proc draw_wake {} {
     set series {}
     foreach corner $::corners {
         foreach vin {0.2 0 -0.2} style {"" "dt 2" "dt 3"} {
-            set record [plots::record $::extracted wake $corner wake$vin.txt {time iz pd}]
+            set record [plots::record $::extracted wake ${corner}_band_1_vterm_0.9 wake$vin.txt {time iz pd}]
             set time [dict get $record time]
             set release [plots::release $time [dict get $record pd]]
             set curve [plots::around $time [dict get $record iz] $release 0.2e-6 3e-6]
@@ -253,7 +253,7 @@ proc draw_wake {} {
             lappend series [list [data_file $name] "$corner, vin $vin V" "[lines $corner] $style"]
         }
     }
-    gnuplot wake "Iz on the Z pin from PD release (y axis clipped at +-40 uA)" \
+    gnuplot wake "Iz on the Z pin from PD release, line at 0.9 V (y axis clipped at +-40 uA)" \
         [extracted_caption] \
         "time from PD release (us)" "Iz (uA)" $series \
         "set key outside right font 'sans,8'\nset yrange \[-40:40\]\nset xrange \[-0.2:3\]"
