@@ -5,7 +5,7 @@
 .include $ROOT/spice/chorus_node.spice
 
 * step bounds near the PD edges and through the handover
-.param edge_bound=50p handover_bound=1n
+.param edge_bound=100p handover_bound=2n
 .csparam handover_bound={handover_bound}
 
 * supplies and reference

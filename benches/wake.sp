@@ -6,7 +6,7 @@
 
 * line termination. A run with band=1 also judges the line: vin = 0 as well, with
 * the time step bounded near the PD edges and through the handover.
-.param vterm=0.9 band=0 edge_bound=50p handover_bound=1n
+.param vterm=0.9 band=0 edge_bound=100p handover_bound=2n
 .csparam band={band}
 .csparam handover_bound={handover_bound}
 
