@@ -7,7 +7,7 @@ export PDK_ROOT FLOW_HOME
 
 CONFIG := signoff/chorus_node.toml
 SCHEMATIC_CONFIG := signoff/chorus_node_schematic.toml
-LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches line_switch
+LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches line_switch line_hold
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
