@@ -1,9 +1,11 @@
 * chorus_node: the macro, with its loops closed
 
-* Every block with the three loops left open at the core's pins. Only the
-* stability bench uses this level directly.
+* Every block with the three loops left open at the core's pins, the hold's loop
+* open at its feedback input (H, FB) and the handover's ramp open at the line
+* switch (RAMP, RAMP_IN), so that a bench can hold the switch in one state. Only
+* the stability bench uses this level directly.
 .subckt chorus_open VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ XS XD CGP CGP_AMP CGN CGN_AMP
++ XS XD CGP CGP_AMP CGN CGN_AMP H FB RAMP RAMP_IN
 
 * control logic
 Xctrl VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN EN_N
@@ -13,7 +15,7 @@ Xctrl VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN EN_N
 + SEL_N24 SEL_N25 SEL_N26 SEL_N27 SEL_N28 SEL_N29 SEL_N30 SEL_N31 chorus_ctrl
 
 * bias currents. The sixth sink times the line switch's hold, and the sixth source
-* is a spare held by its power-down park.
+* biases the line hold.
 Xbias VDD VSS EN EN_N IBT IBCN IBFN IBCNO IBAP ISRC_SPARE IBF IBCP IBFP IBCPO IBAN ISNK_SPARE bias_gen
 
 * conveyor core
@@ -30,11 +32,12 @@ Xrx XD VREF Y3S VSS
 * power-down clamps and parks
 Xpd VDD VSS VREF EN EN_N XD GP GN CGP CGN pd_switches
 
-* line switch between the Z copies and the line
-Xline VDD VSS VREF EN EN_N ISNK_SPARE ZI Z line_switch
+* line switch between the Z copies and the line, and the hold that tracks the line
+Xline VDD VSS VREF EN EN_N ISNK_SPARE ZI Z H HOLD HOLD_N RAMP RAMP_IN line_switch
+Xhold VDD VSS VREF Z H FB ISRC_SPARE HOLD HOLD_N line_hold
 .ends chorus_open
 
 .subckt chorus_node VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Xmacro VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ XD XD CGP CGP CGN CGN chorus_open
++ XD XD CGP CGP CGN CGN H H RAMP RAMP chorus_open
 .ends chorus_node
