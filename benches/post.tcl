@@ -61,25 +61,31 @@ proc line_figures {wake sleep} {
     figure line_excursion_ua [expr {max($wake, $sleep) * 1e6}]
 }
 
-# Phase margin of each loop at codes 0 and 31 and vin of -0.2, 0 and +0.2 V; the
+# Phase margin of one opened loop from its two injection runs
+proc loop_margin {stem} {
+    set voltage [data $stem-v.txt {frequency tv_re tv_im}]
+    set current [data $stem-i.txt {frequency ix_re ix_im}]
+    set freqs [dict get $voltage frequency]
+    if {$freqs ne [dict get $current frequency]} {
+        error "$stem: the two runs have different frequencies"
+    }
+    set gain {}
+    foreach tr [dict get $voltage tv_re] ti [dict get $voltage tv_im] \
+            ir [dict get $current ix_re] ii [dict get $current ix_im] {
+        lappend gain [measure::double_injection [list $tr $ti] [list $ir $ii]]
+    }
+    return [measure::phase_margin $freqs $gain]
+}
+
+# Phase margin of each loop at codes 0 and 31 and vin of -0.2, 0 and +0.2 V, and of
+# the line hold free and on the clamp with the line at 0.6, 0.9 and 1.2 V; each
 # row takes the least.
 proc post_stability {} {
     foreach loop {x zp zn} {
         set least ""
         foreach code {0 31} {
             foreach vin {-0.2 0 0.2} label {neg zero pos} {
-                set voltage [data $loop-$code-$vin-v.txt {frequency tv_re tv_im}]
-                set current [data $loop-$code-$vin-i.txt {frequency ix_re ix_im}]
-                set freqs [dict get $voltage frequency]
-                if {$freqs ne [dict get $current frequency]} {
-                    error "$loop at code $code, vin $vin: the two runs have different frequencies"
-                }
-                set gain {}
-                foreach tr [dict get $voltage tv_re] ti [dict get $voltage tv_im] \
-                        ir [dict get $current ix_re] ii [dict get $current ix_im] {
-                    lappend gain [measure::double_injection [list $tr $ti] [list $ir $ii]]
-                }
-                set margin [measure::phase_margin $freqs $gain]
+                set margin [loop_margin $loop-$code-$vin]
                 figure pm_${loop}_code${code}_${label}_deg $margin
                 if {$least eq "" || $margin < $least} {
                     set least $margin
@@ -88,6 +94,25 @@ proc post_stability {} {
         }
         figure pm_${loop}_deg $least
     }
+
+    set least ""
+    foreach state {free clamp} ramp {0 0.8} {
+        set state_least ""
+        foreach line {0.6 0.9 1.2} {
+            foreach vin {-0.2 0 0.2} label {neg zero pos} {
+                set margin [loop_margin hold-$ramp-$line-$vin]
+                figure pm_hold_${state}_${line}_${label}_deg $margin
+                if {$state_least eq "" || $margin < $state_least} {
+                    set state_least $margin
+                }
+            }
+        }
+        figure pm_hold_${state}_deg $state_least
+        if {$least eq "" || $state_least < $least} {
+            set least $state_least
+        }
+    }
+    figure pm_hold_deg $least
 }
 
 # The transfer is read back from the ramp at the 41 points of a 10 mV sweep.
@@ -285,6 +310,25 @@ proc post_startup {} {
     }
     figure start_us $worst
     figure line_excursion_ua $worst_line
+    post_hold_start
+}
+
+# The line hold after PD release: the time until H stays within 1 mV of the value
+# it holds when the clamp hands ZI to it, and how long before that hand-over it
+# settled.
+proc post_hold_start {} {
+    set wave [data hold.txt {time pd hold clamp}]
+    set time [dict get $wave time]
+    set pd [dict get $wave pd]
+    set clamp [dict get $wave clamp]
+    set release [measure::crossing $time $pd [expr {[lindex $pd 0] / 2.0}]]
+    set handover [measure::crossing_after $time $clamp [expr {[tcl::mathfunc::max {*}$clamp] / 2.0}] $release]
+    set last [expr {[lsearch -bisect -real $time [expr {$handover - 2e-9}]]}]
+    set before [lrange $time 0 $last]
+    set hold [lrange [dict get $wave hold] 0 $last]
+    set settle [measure::settle_time $before $hold $release [lindex $hold end] 1e-3]
+    figure hold_settle_us [expr {$settle * 1e6}]
+    figure hold_lead_us [expr {($handover - $release - $settle) * 1e6}]
 }
 
 if {[info procs post_$bench] eq ""} {

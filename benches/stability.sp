@@ -1,4 +1,5 @@
-* stability: the X loop and both regulated-cascode loops opened at the core's pins
+* stability: the X loop and both regulated-cascode loops opened at the core's pins,
+* and the line hold's loop opened at its feedback input
 
 .include $ROOT/benches/lib/drive.spice
 .include $ROOT/spice/chorus_node.spice
@@ -12,7 +13,15 @@ Vvin VIN 0 0
 Ey1 Y1_SRC VREF_SRC VIN 0 0.5
 Ey2 Y2_SRC VREF_SRC VIN 0 -0.5
 
-Xbench VDD 0 VDRV VREF_SRC Y1_SRC Y2_SRC ZPIN PD_LEVEL XS XD CGP CGP_AMP CGN CGN_AMP bench_open
+Xpins VDRV 0 VREF_SRC Y1_SRC Y2_SRC PD_LEVEL VREF Y1 Y2 PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bench_pins
+Xdut VDD 0 VREF Y1 Y2 ZPIN PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 XS XD CGP CGP_AMP CGN CGN_AMP
++ H FB RAMP RAMP_IN chorus_open
+
+* The line switch's ramp is held from outside. At the supply the handover is over
+* and the hold is off. At 0 V ZI is parked and the hold runs with H unloaded. At
+* 0.8 V, between the early detector (about 0.6 V) and the trip (1.0 V and up), the
+* clamp holds ZI on H, so the hold carries the copies' current.
+Vramp RAMP_IN 0 {vdd}
 
 * Z load
 Vsense ZPIN ZLOAD 0
@@ -28,6 +37,8 @@ Vbreak_zp CGP CGP_AMP dc 0 ac 0
 Ibreak_zp 0 CGP_AMP dc 0 ac 0
 Vbreak_zn CGN CGN_AMP dc 0 ac 0
 Ibreak_zn 0 CGN_AMP dc 0 ac 0
+Vbreak_h FB H dc 0 ac 0
+Ibreak_h 0 H dc 0 ac 0
 
 .control
 * codes 0 and 31, vin -0.2, 0 and +0.2 V, each loop in turn
@@ -72,6 +83,32 @@ foreach code 0 31
     let ix_im = imag(-i(Vbreak_zn))
     wrdata zn-{$code}-{$vin}-i.txt ix_re ix_im
     alter Ibreak_zn acmag = 0
+  end
+end
+
+* the hold's loop at code 17, free and on the clamp, vin -0.2, 0 and +0.2 V,
+* with the line at 0.6, 0.9 and 1.2 V
+alterparam code = 17
+reset
+foreach ramp 0 0.8
+  alter Vramp dc = $ramp
+  foreach line 0.6 0.9 1.2
+    alter Vterm dc = $line
+    foreach vin -0.2 0 0.2
+      alter Vvin dc = $vin
+      alter Vbreak_h acmag = 1
+      ac dec 20 10k 2G
+      let tv_re = real(-v(H)/v(FB))
+      let tv_im = imag(-v(H)/v(FB))
+      wrdata hold-{$ramp}-{$line}-{$vin}-v.txt tv_re tv_im
+      alter Vbreak_h acmag = 0
+      alter Ibreak_h acmag = 1
+      ac dec 20 10k 2G
+      let ix_re = real(-i(Vbreak_h))
+      let ix_im = imag(-i(Vbreak_h))
+      wrdata hold-{$ramp}-{$line}-{$vin}-i.txt ix_re ix_im
+      alter Ibreak_h acmag = 0
+    end
   end
 end
 .endc
