@@ -317,15 +317,15 @@ proc post_startup {} {
 # it holds when the clamp hands ZI to it, and how long before that hand-over it
 # settled.
 proc post_hold_start {} {
-    set wave [data hold.txt {time pd hold clamp}]
+    set wave [data hold.txt {time pd hnode pnode}]
     set time [dict get $wave time]
     set pd [dict get $wave pd]
-    set clamp [dict get $wave clamp]
+    set clamp [dict get $wave pnode]
     set release [measure::crossing $time $pd [expr {[lindex $pd 0] / 2.0}]]
     set handover [measure::crossing_after $time $clamp [expr {[tcl::mathfunc::max {*}$clamp] / 2.0}] $release]
     set last [expr {[lsearch -bisect -real $time [expr {$handover - 2e-9}]]}]
     set before [lrange $time 0 $last]
-    set hold [lrange [dict get $wave hold] 0 $last]
+    set hold [lrange [dict get $wave hnode] 0 $last]
     set settle [measure::settle_time $before $hold $release [lindex $hold end] 1e-3]
     figure hold_settle_us [expr {$settle * 1e6}]
     figure hold_lead_us [expr {($handover - $release - $settle) * 1e6}]

@@ -19,7 +19,7 @@ Cload ZLOAD 0 2p
 Vterm ZTERM 0 0.9
 
 .control
-save v(VDD) v(xbench.pd) v(xbench.xdut.xmacro.ibt) v(xbench.xdut.xmacro.ibf) i(Vsense) v(xbench.xdut.xmacro.h) v(xbench.xdut.xmacro.xline.p)
+save v(VDD) v(xbench.pd) v(xbench.xdut.xmacro.ibt) v(xbench.xdut.xmacro.ibf) i(Vsense) xbench.xdut.h xbench.xdut.xmacro.xline.p
 let supply = @Vdrv[dc]
 * fast ramp, 1 us
 tran 2n 6u
@@ -49,8 +49,8 @@ let fold_bias = v(xbench.xdut.xmacro.ibf)
 let iz = i(Vsense)
 wrdata release.txt vdd_node pd tail_bias fold_bias iz
 * the line hold, up to the clamp that hands ZI to H
-let hold = v(xbench.xdut.xmacro.h)
-let clamp = v(xbench.xdut.xmacro.xline.p)
-wrdata hold.txt pd hold clamp
+let hnode = v(xbench.xdut.h)
+let pnode = v(xbench.xdut.xmacro.xline.p)
+wrdata hold.txt pd hnode pnode
 .endc
 .end

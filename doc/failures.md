@@ -173,3 +173,54 @@ The first patch for model_agreement set the trim segments 7.53 um wide, a transp
 ## Transconductance drift, one attempt
 
 gm_drift is 3.12% at ss_cold and 3.00% at tt against the stretch limit of 3%, from res_high_po's body coefficient (+514 ppm/K). Attempt: a series res_xhigh_po of about 1.7 kohm in Rx, whose kit coefficient is -1.47e-3/K, would cancel the linear drift of the 10 kohm string and leave about 0.4% from the two second-order terms. It can't be shown here, because ngspice drops that resistor's coefficient: a scratch deck at tt gave the same 67.55 uA through a 1.41 x 10 um res_xhigh_po at -20, 27 and 85 C, while a res_high_po of the same size moved from 395.1 to 375.9 uA. Every other resistor of the kit drifts upwards, so the row stays unmet at its best figure, 3.12%.
+
+# Line handover through a hold that tracks the line
+
+## The hold and the soft handover
+
+ZI is now held at the line's own voltage before it is joined to the line. A new leaf, line_hold, is a unity-gain buffer from Z to a hold node H: two matched lvt followers shift Z and H down by about 0.45 V into an lvt P pair, so the input works from 0.6 to 1.2 V at 1.62 V, and a push-pull output with a floating class-AB control sources and sinks 30 µA at H with about 5 µA idle. Its 5 µA reference is bias_gen's spare source (ISRC_SPARE). Z reaches the follower's gate through about 200 kohm with 0.2 pF to ground, so the follower's own transients stay off the line. The hold draws about 25 µA while on and nothing once its reference is cut.
+
+line_switch sequences the handover from its timer ramp:
+
+| Step | Event | What changes |
+|---|---|---|
+| 1 | PD release | the hold starts; ZI stays parked at VREF through MPARK |
+| 2 | ramp at about 0.6 V (P) | MPARK opens and the clamp (a transmission gate matched to the series gate) joins ZI to H |
+| 3 | Schmitt trip (A) | a soft path, about 3.5 kohm of res_high_po and a small gate, joins ZI to Z; about 1 ns later the clamp starts to open over about 30 ns |
+| 4 | A plus about 40 ns (B) | the hold is switched off and the series gate closes over about 50 ns |
+| 5 | PD entry | both series paths open straight from EN, then the ramp is emptied and MPARK closes |
+
+Between steps 3 and 4 the clamp and the soft path are in series between H and Z, so the two never fall below the soft path's 4 to 6 kohm. The line current rises from 0 to Iz as the clamp opens, and ZI moves from H to V(Z) plus Iz times the soft path, at most about 0.15 V. The series gate then closes slowly enough that ZI's charge reaches the line at under 2 µA above the final value.
+
+Event times from PD release (scratch wake decks, vin = +0.2 V):
+
+| Corner | P | A | B |
+|---|---|---|---|
+| tt | 0.58 µs | 0.96 µs | 1.01 µs |
+| ss_cold | 0.90 µs | 1.39 µs | 1.47 µs |
+| ff_hot | 0.39 µs | 0.67 µs | 0.70 µs |
+| ss_lowres | 0.63 µs | 0.92 µs | 0.96 µs |
+
+## A symmetrical OTA could not carry the copies' current
+
+The first hold was a one-stage current-mirror OTA with an output ratio of 6. With 24 µA pulled out of H (the copies' current at ss_lowres and vin = -0.2 V) it sat 645 mV below the line at ss_cold, because the output can only reach the ratio times the steered pair current and the pair was fully steered. Fix: two stages, with the floating class-AB output above, which holds H within 5 mV of V(Z) at ±24 µA from 0.6 to 1.2 V at ss_cold, tt and ff_hot (a scratch dc sweep of line_hold alone with an lvt PMOS copy for ISRC_SPARE).
+
+## The P pair lost its drain headroom at 0.6 V and ff_hot
+
+In the same sweep H sat 40 to 140 mV above a 0.6 V line at ff_hot. The pair's tail sits at V(Z) less the follower's Vgs plus the pair's Vsg, only 0.58 V at ff_hot, while the stage-one output GN sat at 0.52 V, the Vgs of a standard-Vt output NMOS, so MPZ was in triode. Fix: MON and its replica are lvt and four times wider, and the followers are wider, which leaves 1.3 mV at 0.6 V, ff_hot.
+
+## Switching the hold off at the trip pulled ZI down
+
+With the hold switched off at the trip, H fell by 0.2 V while the clamp was still partly on and drew 36 µA out of the line (tt, vin = +0.2 V, scratch wake deck at a 2 ns step). Fix: the hold stays on until B, after the clamp has opened.
+
+## The follower coupled the hold's own transients into the line
+
+The Z-side follower's gate-to-source capacitance carried every fast move of its source into Z: -5.9 µA when the clamp first loaded H, and 10 µA when the hold was switched off, at tt. Fix: the 200 kohm and 0.2 pF in front of the follower, which leaves 0.45 µA at switch-off and 0.03 µA at the clamp.
+
+## The clamp's charge reached the line when it opened first
+
+With break-before-make at the trip, the clamp's channel charge lifted ZI by 30 mV before the soft path closed, and 4.8 µA reached the line at vin = 0 (tt). Fix: the soft path closes first and the clamp opens over about 30 ns (its gate drivers are starved), so the charge goes to H, which the hold still drives. The soft path's own gate drivers have L = 4, so it closes over a few ns and injects little.
+
+## The series gate closed too fast at ss_lowres
+
+With the series gate closing over about 20 ns, ZI fell by 80 mV in 4 ns at ss_lowres with the line at 0.6 V and 3.7 µA over the band reached the line. Fix: the series gate's starved drivers carry about 0.2 µA, and the soft path is wider, so ZI sits closer to V(Z) before the series gate closes.
