@@ -95,6 +95,14 @@ proc post_stability {} {
         figure pm_${loop}_deg $least
     }
 
+    # A state whose operating point leaves the hold without loop gain prints no
+    # margin, so the hold's row stays unmeasured while the core's rows stand.
+    if {[catch post_hold_stability message]} {
+        puts stderr "hold loop: $message"
+    }
+}
+
+proc post_hold_stability {} {
     set least ""
     foreach state {free clamp} ramp {0 0.8} {
         set state_least ""
