@@ -224,3 +224,18 @@ With break-before-make at the trip, the clamp's channel charge lifted ZI by 30 m
 ## The series gate closed too fast at ss_lowres
 
 With the series gate closing over about 20 ns, ZI fell by 80 mV in 4 ns at ss_lowres with the line at 0.6 V and 3.7 µA over the band reached the line. Fix: the series gate's starved drivers carry about 0.2 µA, and the soft path is wider, so ZI sits closer to V(Z) before the series gate closes.
+
+## Where the handover stands
+
+The band was judged on scratch copies of the wake deck (from `signoff sim signoff/chorus_node_schematic.toml wake --corner C`), one vin and one line voltage a run, with the line terminated at 0.6, 0.9 and 1.2 V and the step bounded by breakpoint grids: 0.1 ns apart for 35 ns around each PD edge, 0.5 ns apart from 10 ns before P to 60 ns after it and from 10 ns before A to 200 ns after B. Inside the release window (from 20 ns after release until 1 ns before PD entry) every one of the 36 cases stays in the band except ff_hot, vin = 0, line at 0.6 V, at 0.83 µA. That one comes from the hold's offset at the low end at ff_hot (H sits 6.5 mV below the line there), which drives 1.7 µA through the clamp and the soft path in series, and the clamp's opening adds the rest. With the grids halved it reads 0.84 µA, and ss_lowres at +0.2 V and 0.6 V stays at 0. The charge in the first 20 ns after PD entry is 0.011 to 0.058 pC, and the line stays in its band from 20 ns after PD entry in every case.
+
+| Corner | Worst inside the release window | Charge after entry | Wake, ±0.2 V |
+|---|---|---|---|
+| tt | 0 µA | 0.048 pC | 1.21 µs |
+| ss_cold | 0 µA | 0.039 pC | 1.74 µs |
+| ff_hot | 0.83 µA (vin = 0, 0.6 V) | 0.058 pC | 0.96 µs |
+| ss_lowres | 0 µA | 0.047 pC | 1.22 µs |
+
+The band figure as the post computes it still fails, because the window ends at the PD pin's half-way crossing and the series gate starts to open about 0.05 ns before it: chorus_ctrl's EN follows the pin before the pin is half-way, and the line swings by ±40 µA for about 1 ns while the gate opens. `signoff sim signoff/chorus_node_schematic.toml wake --corner tt` gives band_excursion_ua = 1.84, all of it the sample at that crossing (0 inside the window). The same swing was in the previous line switch, hidden behind the connection spike.
+
+`signoff sim signoff/chorus_node_schematic.toml stability --corner ss_lowres` gives the hold 65.2 degrees with H free and 62.4 degrees on the clamp at vin = -0.2 V. On the clamp at vin = 0 and +0.2 V the bench's operating point leaves the hold without loop gain at 10 kHz, so hold_margin is not measured yet. The core's loops keep 61.7 (X), 77.6 and 77.5 degrees there.
