@@ -448,7 +448,7 @@ N 3060 900 3030 900 {}
 C {lab_pin.sym} 3030 900 0 0 {name=l165 sig_type=std_logic lab=WS_N}
 N 3100 900 3130 900 {}
 C {lab_pin.sym} 3130 900 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -100 0 0 {name=MSOFT_P L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -100 0 0 {name=MSOFT_P L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 3420 -130 3420 -150 {}
 C {lab_pin.sym} 3420 -150 0 1 {name=l167 sig_type=std_logic lab=ZI}
 N 3420 -70 3420 -50 {}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 3350 -100 0 0 {name=l169 sig_type=std_logic lab=WS_N}
 N 3420 -100 3450 -100 {}
 C {lab_pin.sym} 3450 -100 0 1 {name=l170 sig_type=std_logic lab=VDD}
 T {small gate, small injection} 3490 -125 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 100 0 0 {name=MSOFT_N L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 100 0 0 {name=MSOFT_N L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 N 3420 70 3420 50 {}
 C {lab_pin.sym} 3420 50 0 1 {name=l171 sig_type=std_logic lab=ZW}
 N 3420 130 3420 150 {}
@@ -467,16 +467,16 @@ N 3380 100 3350 100 {}
 C {lab_pin.sym} 3350 100 0 0 {name=l173 sig_type=std_logic lab=WS}
 N 3420 100 3450 100 {}
 C {lab_pin.sym} 3450 100 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3400 300 0 0 {name=RSOFT L=1.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3400 300 0 0 {name=RSOFT L=1.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 3400 270 3400 250 {}
 C {lab_pin.sym} 3400 250 0 1 {name=l175 sig_type=std_logic lab=ZW}
 N 3400 330 3400 350 {}
 C {lab_pin.sym} 3400 350 0 1 {name=l176 sig_type=std_logic lab=Z}
 N 3380 300 3350 300 {}
 C {lab_pin.sym} 3350 300 0 0 {name=l177 sig_type=std_logic lab=VSS}
-T {about 4 kohm with the gate: the
-clamp and this path in series
-never fall below it} 3490 275 0 0 0.15 0.15 {}
+T {about 3.5 kohm, 4 to 6 kohm with
+the gate: the clamp and this path
+in series never fall below it} 3490 275 0 0 0.15 0.15 {}
 T {delay A to B} 3680 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3720 -100 0 0 {name=MDA_S L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 N 3740 -130 3740 -150 {}
