@@ -231,8 +231,8 @@ The band was judged on scratch copies of the wake deck (from `signoff sim signof
 
 | Corner | Worst inside the release window | Charge after entry | Wake, ±0.2 V |
 |---|---|---|---|
-| tt | 0 µA | 0.048 pC | 1.21 µs |
-| ss_cold | 0 µA | 0.039 pC | 1.74 µs |
+| tt | 0 µA | 0.048 pC | 1.33 µs |
+| ss_cold | 0 µA | 0.039 pC | 1.78 µs |
 | ff_hot | 0.83 µA (vin = 0, 0.6 V) | 0.058 pC | 0.96 µs |
 | ss_lowres | 0 µA | 0.047 pC | 1.22 µs |
 
