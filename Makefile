@@ -7,9 +7,10 @@ export PDK_ROOT FLOW_HOME
 
 CONFIG := signoff/chorus_node.toml
 SCHEMATIC_CONFIG := signoff/chorus_node_schematic.toml
-LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches line_switch line_hold
+LEAVES := bias_gen ddcc_input class_ab out_mirror_p out_mirror_n rgc_amp_p rgc_amp_n rx_trim pd_switches
+SPICE_LEAVES := line_switch line_hold
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(SPICE_LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists ctrl model model-params sim test check clean crossings layout plots trim logic flow
 
@@ -22,6 +23,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+$(SPICE_LEAVES:%=build/netlist/%.spice): build/netlist/%.spice: spice/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 ctrl: build/ctrl/chorus_ctrl.spice
 

@@ -25,11 +25,15 @@ set full_scale_out 20e-6
 set band_margin 2e-6
 set blank 20e-9
 
-# PD release and entry on the pin, and the settled Iz over the last 0.5 us before entry
+# PD release and entry on the pin, and the settled Iz over the last 0.5 us before
+# entry. An edge starts where the pin leaves its rail by a tenth of the supply,
+# because the enables follow the pin before its half-way point and the line
+# switch opens from them.
 proc pd_edges {time pd iz} {
-    set level [expr {[lindex $pd 0] / 2.0}]
-    set release [measure::crossing $time $pd $level]
-    set entry [measure::crossing_after $time $pd $level $release]
+    set high [lindex $pd 0]
+    set release [measure::crossing $time $pd [expr {0.9 * $high}]]
+    set fallen [measure::crossing_after $time $pd [expr {0.1 * $high}] $release]
+    set entry [measure::crossing_after $time $pd [expr {0.1 * $high}] $fallen]
     return [list $release $entry [measure::window_mean $time $iz [expr {$entry - 0.5e-6}] $entry]]
 }
 

@@ -345,7 +345,9 @@ write_record zout.txt {time iz vz} [lrange $rows 0 150]
 check post_zout_short_record [expr {[lindex [post zout] 0] eq "failed"}]
 
 # wake: each sign settles as 1 - exp(-t/tau) from 1.2 us, with a dip or bump before
-# it, and falls to 0 over a few ns after PD entry at 7.001 us. PD is released at 1.001 us.
+# it, and falls to 0 over a few ns from 7.001 us. PD falls from 1 us and rises from
+# 7 us over 2 ns, so the edges start at 1.0002 us and 7.0002 us, and the first
+# 0.8 ns of the entry window holds the whole current (0.0144 pC outside the band).
 proc write_wake {vin tau peak fall} {
     set final [expr {100e-6 * $vin}]
     set times {}
@@ -388,9 +390,9 @@ foreach {case fast slow} {pos_faster 0.2 -0.2 neg_faster -0.2 0.2} {
     write_wake 0 0.1e-6 -3e-6 4e-9
     set figures [post wake]
     set expected [dict create wake_us [expr {0.199 + 0.2 * log(200)}] band_excursion_ua 5 \
-        edge_charge_pc 0.0648 band_release_zero_ua 1 band_entry_neg_ua 0 charge_release_pos_pc 0]
+        edge_charge_pc 0.0792 band_release_zero_ua 1 band_entry_neg_ua 0 charge_release_pos_pc 0]
     dict set expected wake_[expr {$fast > 0 ? "pos" : "neg"}]_us [expr {0.199 + 0.1 * log(200)}]
-    dict set expected charge_entry_[expr {$fast > 0 ? "pos" : "neg"}]_pc 0.0324
+    dict set expected charge_entry_[expr {$fast > 0 ? "pos" : "neg"}]_pc 0.0468
     set ok 1
     dict for {name value} $expected {
         if {![dict exists $figures $name] || ![near [dict get $figures $name] $value 3e-3]} {

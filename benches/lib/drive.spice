@@ -38,9 +38,3 @@ Xtrim4 T4 TRIM4 VDRV VSS logic_driver
 Xpins VDRV VSS VREF_SRC Y1_SRC Y2_SRC PD_LEVEL VREF Y1 Y2 PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bench_pins
 Xdut VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 chorus_node
 .ends bench_macro
-
-* the same with its loops open at the core's pins, for the stability bench
-.subckt bench_open VDD VSS VDRV VREF_SRC Y1_SRC Y2_SRC Z PD_LEVEL XS XD CGP CGP_AMP CGN CGN_AMP
-Xpins VDRV VSS VREF_SRC Y1_SRC Y2_SRC PD_LEVEL VREF Y1 Y2 PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bench_pins
-Xdut VDD VSS VREF Y1 Y2 Z PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 XS XD CGP CGP_AMP CGN CGN_AMP chorus_open
-.ends bench_open

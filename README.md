@@ -4,7 +4,7 @@ chorus-node is a SKY130 hard macro that turns a signed analog activation into a 
 
 The output copies use regulated (active-feedback) cascodes: an amplifier holds each Z-side copy's inner drain at the voltage of its X-side twin, so Iz = Ix over the whole 0.6 to 1.2 V range of the line. Both input pairs are degenerated to about a half steer at full scale and the fold is balanced, so mismatch in the fold or the copies shifts the transfer more than it bends it.
 
-The Z-side copies do not drive the pin directly. They join at an inner node ZI, and a line switch holds ZI at VREF in power-down and for a timed hold after PD is released. During the hold the copies already carry their current, which flows into VREF, so the X loop and both regulated cascodes settle with current before the line sees anything. After the hold a series gate joins ZI to Z. On PD entry the series gate opens straight from the enable, and the clamp and parks follow. In power-down Z meets only the off series gate, so a sleeping row leaves the line free.
+The Z-side copies do not drive the pin directly. They join at an inner node ZI, which the line switch parks at VREF in power-down. When PD is released, line_hold (a unity-gain buffer from Z) drives a hold node H to the line's own voltage, and once H is up the switch hands ZI from the park to a clamp on H. The X loop and both regulated cascodes then settle with their current flowing into H, so ZI already sits within millivolts of the line. At the end of a timed hold a soft path of a few kilohms joins ZI to Z and the clamp opens, then the hold turns off and the series gate closes over about 50 ns. On PD entry both series paths open straight from the enable, and the park follows. In power-down Z meets only off switches and line_hold's input gate, so a sleeping row leaves the line free.
 
 The macro's users will find its pins, operating conditions, figures over the corners, trim procedure and plots in doc/datasheet.md. This page is for the people who work on it.
 
@@ -23,9 +23,12 @@ The macro's users will find its pins, operating conditions, figures over the cor
           │ folded      │───►│ + rgc_amp_n  │         │         └──────────┘
           └─────────────┘    └──────────────┘   ┌─────▼──────┐
              class_ab: floating lvt pair        │ line_switch │── Z (line)
-             between GP and GN                  │ clamp to    │
-                                                │ VREF, hold  │
-                                                └─────────────┘
+             between GP and GN                  │ park, clamp │    │
+                                                │ to H, soft  │◄─H─┤
+                                                │ and series  │  ┌─┴─────────┐
+                                                └─────────────┘  │ line_hold │
+                                                                 │ Z to H    │
+                                                                 └───────────┘
              pd_switches: XD to VREF, GP and CGP to VDD, GN and CGN to VSS in power-down
 ```
 
@@ -192,8 +195,8 @@ One `make check` took 24.9 minutes on 8 cores in the .ci/run of commit 58978e4 (
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the ten leaf cells with their symbols |
-| spice/ | ddcc_core and chorus_node, the levels above the leaves |
+| xschem/ | nine leaf cells with their symbols |
+| spice/ | ddcc_core and chorus_node, the levels above the leaves, and the leaves line_hold and line_switch, written as SPICE subcircuits |
 | layout/ | the Magic script that draws ddcc_core |
 | rtl/ | chorus_ctrl, the decoder and power-down logic |
 | flow/ | the ORFS configuration, constraints and runner of chorus_ctrl |
