@@ -108,10 +108,11 @@ proc post_stability {} {
 
 proc post_hold_stability {} {
     set least ""
-    foreach state {free clamp} ramp {0 0.8} {
+    foreach state {free clamp} ramp {0 0.8} inputs {{0} {-0.2 0 0.2}} {
         set state_least ""
         foreach line {0.6 0.9 1.2} {
-            foreach vin {-0.2 0 0.2} label {neg zero pos} {
+            foreach vin $inputs {
+                set label [dict get {-0.2 neg 0 zero 0.2 pos} $vin]
                 set margin [loop_margin hold-$ramp-$line-$vin]
                 figure pm_hold_${state}_${line}_${label}_deg $margin
                 if {$state_least eq "" || $margin < $state_least} {

@@ -86,15 +86,19 @@ foreach code 0 31
   end
 end
 
-* the hold's loop at code 17, free and on the clamp, vin -0.2, 0 and +0.2 V,
-* with the line at 0.6, 0.9 and 1.2 V
+* the hold's loop at code 17 with the line at 0.6, 0.9 and 1.2 V, free and on the
+* clamp. Free, ZI is parked and the hold carries nothing, so vin = 0 stands for all.
 alterparam code = 17
 reset
 foreach ramp 0 0.8
   alter Vramp dc = $ramp
+  set inputs = ( 0 )
+  if $ramp > 0
+    set inputs = ( -0.2 0 0.2 )
+  end
   foreach line 0.6 0.9 1.2
     alter Vterm dc = $line
-    foreach vin -0.2 0 0.2
+    foreach vin $inputs
       alter Vvin dc = $vin
       alter Vbreak_h acmag = 1
       ac dec 20 10k 2G

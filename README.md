@@ -83,13 +83,13 @@ The macro is judged by two configurations that share their corners, benches and 
 
 The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
-The line-band rows miss on every bench for one reason. The line switch's series gate closes after the hold with ZI at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns. The charge in it is small, but the band row holds every instant. The spike is narrower than the benches' time step, so its sampled peak moves from run to run with small changes elsewhere. With the core extracted, the wake bench at ss_cold read 91.4 µA in the .ci/run of commit 45715f1 and 110.6 µA in that of 58978e4, and the top bench at ff_hot 48.5 µA and 3.2 µA. Between the two, the wake record was shortened and ngspice moved to the KLU solver, with no change to the analog blocks. doc/failures.md records the attempts.
+Every bench that wakes the macro judges what the line sees, and each bounds its time step where the line can move fast. ngspice has one step limit for a whole run, so the benches place breakpoints instead (benches/lib/step_grid.spice, a bench-only pulse train into a resistor): 100 ps apart for 5 ns from each PD edge, and 2 ns apart through the handover, from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. ngspice takes about four steps between two breakpoints, and elsewhere the step is at most 10 ns. The wake bench judges the line with the termination at 0.6, 0.9 and 1.2 V (the rows' at list, with band=1), and its plain run gives the wake-up time alone. A PD edge starts where the pin leaves its rail by a tenth of the supply, because the enables follow the pin before it is half-way and the series gate opens from them.
 
 The trim bench writes its two measured points to trim_measured.txt in its run folder and takes the code from the production procedure (below), so gm_trimmed judges that procedure. It picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.005 µA at tt, −0.001 at ss_cold, 0.050 at ff_hot and −0.006 at ss_lowres on the schematic, within 3 nA of that extracted.
 
 The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band. The least saturation margin is 31.5 mV, in the X-side P cascode with ff transistors at 1.62 V and 85 °C, where the P side has least room (doc/failures.md).
 
-While Z is held off after PD release, the Z-side copies deliver their current (up to about ±24 µA at full scale) into VREF through the line switch's clamp, on top of Ix, which returns to VREF through Rx anyway. The VREF source must take that current for the length of the hold (about 1 µs at tt, 1.7 µs at ss_cold).
+From PD release until the line switch hands ZI to H (0.39 µs at ff_hot to 0.90 µs at ss_cold), the Z-side copies' start-up current flows into VREF through the park, up to about ±27 µA at full scale. From then on H carries it, so VREF takes only Ix through Rx. line_hold puts about 0.25 pF on Z, on or off (a scratch deck at tt), and in power-down Z sees only its input gate behind the 80 kΩ filter and the off switches. The hold draws about 25 µA from PD release until the handover ends and nothing after it.
 
 ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 519.3 × 112.4 µm (58,331 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.8 MHz at tt, 15.9 MHz at ss_cold and 12.2 MHz at ff_hot with the core extracted (at least 10). signoff still lists that row as open, because the ac bench also holds the blocks that are not drawn (signoff/pending). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 122 fF and GN 48 fF of extracted capacitance (coupling capacitors summed per net in that run's netlist).
 

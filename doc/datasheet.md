@@ -2,7 +2,7 @@
 
 chorus-node is a SKY130 analog hard macro that turns a differential input voltage vin = V(Y1) − V(Y2) into a current Iz on a shared summing line. It is a CMOS differential difference current conveyor (DDCC). Iz = Gm·vin, with Gm trimmed to 100 µS by a 5-bit code, so the full-scale input of ±0.2 V gives ±20 µA. Many macros share one line, and a macro in power-down leaves Z high-impedance, so it does not load the line.
 
-Inside, the X loop forces V(X) − V(Y3) = V(Y1) − V(Y2) across a trimmed res_high_po resistor Rx, and copies of the X-side current drive Z. The copies use regulated (active-feedback) cascodes, so Iz stays the same over the whole 0.6 to 1.2 V range of the line. After PD is released the copies first run into VREF for a timed hold, and only then is Z joined to them, so the loops settle before the line sees any current.
+Inside, the X loop forces V(X) − V(Y3) = V(Y1) − V(Y2) across a trimmed res_high_po resistor Rx, and copies of the X-side current drive Z. The copies use regulated (active-feedback) cascodes, so Iz stays the same over the whole 0.6 to 1.2 V range of the line. After PD is released the copies first run into a node held at the line's own voltage by a buffer, the line hold, and only then is Z joined to them, so the loops settle before the line sees any current.
 
 ## Block diagram
 
@@ -19,12 +19,15 @@ Inside, the X loop forces V(X) − V(Y3) = V(Y1) − V(Y2) across a trimmed res_
           │ folded      │───►│ + rgc_amp_n  │         │         └──────────┘
           └─────────────┘    └──────────────┘   ┌─────▼──────┐
              class_ab: floating lvt pair        │ line_switch │── Z (line)
-             between GP and GN                  │ clamp to    │
-                                                │ VREF, hold  │
-                                                └─────────────┘
+             between GP and GN                  │ park, clamp │    │
+                                                │ to H, soft  │◄─H─┤
+                                                │ and series  │  ┌─┴─────────┐
+                                                └─────────────┘  │ line_hold │
+                                                                 │ Z to H    │
+                                                                 └───────────┘
 ```
 
-ddcc_core (the input pairs, class_ab, both output mirrors and their amplifiers) is drawn in Magic. The other blocks are schematics of kit devices, and chorus_ctrl is built from kit standard cells.
+ddcc_core (the input pairs, class_ab, both output mirrors and their amplifiers) is drawn in Magic. The other blocks are schematics or SPICE subcircuits of kit devices, and chorus_ctrl is built from kit standard cells.
 
 ## Pins
 
@@ -52,7 +55,7 @@ ddcc_core (the input pairs, class_ab, both output mirrors and their amplifiers) 
 
 Every figure below is taken with Z loaded by 2 pF in parallel with 1 kΩ to 0.9 V, Y1, Y2 and VREF fed through 1 kΩ, 1 kΩ and 100 Ω, and PD and TRIM driven by two kit inverters (sky130_fd_sc_hd__inv_1) from the supply.
 
-The VREF source must sink or source the copies' current during the hold after PD release, up to about ±24 µA at full scale for about 1 µs at tt and 1.7 µs at ss_cold, on top of Ix, which returns to VREF through Rx in any case.
+The VREF source must sink or source the copies' start-up current from PD release until the copies' node is handed to the line hold, up to about ±27 µA at full scale for 0.39 µs (ff_hot) to 0.90 µs (ss_cold), on top of Ix, which returns to VREF through Rx in any case. The line hold puts about 0.25 pF on Z.
 
 ## Electrical characteristics
 
@@ -114,11 +117,17 @@ The change of Iz as the line moves, from the zout bench. The termination ramps V
 
 ## Power-down and wake-up
 
-PD = 1 parks the bias lines, holds XD at VREF and opens the series gate between the copies and Z, so the supply current falls to leakage and the line is left free. Z is then connected only to the off series gate.
+PD = 1 parks the bias lines, holds XD at VREF, parks the copies' node ZI at VREF and opens the series paths between the copies and Z, so the supply current falls to leakage and the line is left free. Z is then connected only to off switches and the input gate of the line hold.
 
-When PD is released, the bias starts, and the Z-side copies run into VREF through the line switch's clamp for a timed hold (about 1 µs at tt, 1.7 µs at ss_cold). After the hold, the series gate joins the copies to Z. Iz is within 0.5% of its final value by the wake-up time in the table. When PD is asserted, the series gate opens first and the clamp and parks follow.
+When PD is released, the bias starts and the line hold drives its node H to the line's voltage. Once H is up, the copies' node moves from VREF to a clamp on H, so the X loop and both regulated cascodes settle with their current flowing into H, and ZI sits within millivolts of the line. At the end of a timed hold a soft path of 4 to 6 kΩ joins ZI to Z while the clamp opens, and about 40 ns later the hold turns off and the series gate closes over about 50 ns. Iz is within 0.5% of its final value by the wake-up time in the table. When PD is asserted, both series paths open straight from the enable, and the park follows.
 
-At the end of the hold the series gate closes with the copies' node at VREF rather than at the line's voltage, so the line takes a spike of about 1 ns. It carries at most 0.027 pC outside the band, but its peak is the figure that misses the line-band rows above. The plot shows Iz on the Z pin from PD release, with its y axis clipped at ±40 µA, so the spike runs off the plot.
+| Event after PD release | tt | ss_cold | ff_hot | ss_lowres |
+|---|---|---|---|---|
+| ZI handed from VREF to H | 0.58 µs | 0.90 µs | 0.39 µs | 0.63 µs |
+| soft path joins ZI to Z | 0.96 µs | 1.39 µs | 0.67 µs | 0.92 µs |
+| hold off, series gate closing | 1.01 µs | 1.47 µs | 0.70 µs | 0.96 µs |
+
+These times come from scratch copies of the wake deck at vin = +0.2 V on the schematic. The plot shows Iz on the Z pin from PD release with the line at 0.9 V.
 
 ![Iz on the Z pin after PD release](wake.png)
 

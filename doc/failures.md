@@ -178,7 +178,7 @@ gm_drift is 3.12% at ss_cold and 3.00% at tt against the stretch limit of 3%, fr
 
 ## The hold and the soft handover
 
-ZI is now held at the line's own voltage before it is joined to the line. A new leaf, line_hold, is a unity-gain buffer from Z to a hold node H: two matched lvt followers shift Z and H down by about 0.45 V into an lvt P pair, so the input works from 0.6 to 1.2 V at 1.62 V, and a push-pull output with a floating class-AB control sources and sinks 30 µA at H with about 5 µA idle. Its 5 µA reference is bias_gen's spare source (ISRC_SPARE). Z reaches the follower's gate through about 200 kohm with 0.2 pF to ground, so the follower's own transients stay off the line. The hold draws about 25 µA while on and nothing once its reference is cut.
+ZI is now held at the line's own voltage before it is joined to the line. A new leaf, line_hold, is a unity-gain buffer from Z to a hold node H: two matched lvt followers shift Z and H down by about 0.45 V into an lvt P pair, so the input works from 0.6 to 1.2 V at 1.62 V, and a push-pull output with a floating class-AB control sources and sinks 30 µA at H with about 5 µA idle. Its 5 µA reference is bias_gen's spare source (ISRC_SPARE). Z reaches the follower's gate through about 80 kohm with 0.2 pF to ground, so the follower's own transients stay off the line. The hold draws about 25 µA while on and nothing once its reference is cut.
 
 line_switch sequences the handover from its timer ramp:
 
@@ -215,7 +215,7 @@ With the hold switched off at the trip, H fell by 0.2 V while the clamp was stil
 
 ## The follower coupled the hold's own transients into the line
 
-The Z-side follower's gate-to-source capacitance carried every fast move of its source into Z: -5.9 µA when the clamp first loaded H, and 10 µA when the hold was switched off, at tt. Fix: the 200 kohm and 0.2 pF in front of the follower, which leaves 0.45 µA at switch-off and 0.03 µA at the clamp.
+The Z-side follower's gate-to-source capacitance carried every fast move of its source into Z: -5.9 µA when the clamp first loaded H, and 10 µA when the hold was switched off, at tt. Fix: the 80 kohm and 0.2 pF in front of the follower, which leaves 0.45 µA at switch-off and 0.03 µA at the clamp.
 
 ## The clamp's charge reached the line when it opened first
 
