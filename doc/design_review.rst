@@ -272,3 +272,44 @@ The revised core and the line switch were written up as a plan and read by a rev
      - x_loop_stability: at least 62.5 degrees
 
 The reviewer found sound: the clamp's capacity during the hold, the series gate's drop (at most 21 mV) and its off state, the power-down current (130 to 210 nA estimated against 116 nA measured), the supply current (232 to 247 uA estimated against 231 uA measured), the N side's compliance at 0.6 V, and the amplifiers' ranges. It did not check the regulated-cascode loops' stability, transients of start-up and power-down, the trim window or a mismatch run.
+
+Review of the handover and mismatch plan
+----------------------------------------
+
+The plan for the line handover, the mismatch at the slow corners and the core's own drawing was read by one reviewer who had no part in it and got only the specification and that plan. Its findings 23 to 29 are below with what was built for each. Figures in the last column come from ``signoff run signoff/chorus_node_schematic.toml`` in the .ci/run of commit 3d1a932, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with the figure it gave
+   * - 23: the hold node at V(Z) needs a clamp that conducts at every line voltage; the lvt PMOS clamp passes 0.51 uA with ZI 0.2 V below H at ss, -20 C, 1.62 V and a 0.6 V line
+     - blocks the line band
+     - the clamp from ZI to H is a transmission gate matched to the series gate (line_switch), and line_hold holds H at the line's voltage
+     - wake bench at 0.6, 0.9 and 1.2 V: the line stays in its band at tt, ss_cold and ss_lowres at every line voltage and vin; open at ff_hot, 0.79 uA at vin = 0 and 0.6 V (wake_line_band, listed)
+   * - 24: the offset and switch budgets contradict each other, make-before-break drives 6 to 18 uA into the line, and the overlap state was left off the stability bench
+     - blocks the line band
+     - no overlap of the two full switches: a soft path of 4 to 6 kohm joins ZI to Z while the clamp opens, then the series gate closes over about 50 ns, so the clamp and the soft path in series never fall below 4 kohm; that covers an offset of about 2 to 3 mV at 0.5 uA, not the 6.5 mV estimated at 3 sigma, and about 8 mV against the 2 uA band; the hold's loop is on the stability bench free and on the clamp, since no overlap state exists
+     - wake_line_band as above, the miss at ff_hot and 0.6 V being the hold's systematic offset there (about -6.5 mV); hold_margin 64.4 degrees at tt, 59.9 at ff_hot, not measured at ss_cold and ss_lowres (listed); wake 1.77 us at ss_cold, not run at the crossing of 1.98 V and -20 C
+   * - 25: power-down leaves ZI and H floating once the clamp goes to H, and the parked P copy leaks into the line at ff_hot
+     - blocks pd_line_free
+     - ZI parked at VREF in power-down and handed to H only once the hold is up; the park is an lvt PMOS, because a standard-Vt switch cannot carry the copies' start-up current at ss_cold on 1.62 V; H rests at VREF while the hold is off
+     - pd_line_free 0.59 nA at ff_hot with the line at 0.6 and 1.2 V; the supply bench prints V(ZI) in power-down (zi_pd_v)
+   * - 26: the copy and fold directions of the INL cannot reach their budget with the planned means
+     - blocks inl_mismatch
+     - a symmetric class-AB split and fold sources at lower gm/Id, tried on a branch (linearity-wip) and not taken in yet: the drawing of ddcc_core does not follow it, and the first attempt lost the X loop's margin at ss_lowres (doc/failures.md)
+     - inl_mismatch unchanged on the main line, 0.78% at ss_cold (listed)
+   * - 27: a bench of the core alone with resistor-fed bias tests another operating point
+     - costs margin
+     - bias_gen and rx_trim to be drawn; not done yet
+     - core_bandwidth still judged on its schematic item (listed)
+   * - 28: mismatch at the fourth corner, 1.01% worst at ss_lowres
+     - blocks inl_mismatch
+     - as for finding 26
+     - the row is held at tt and ss_cold on the main line until the change of finding 26 is taken in
+   * - 29: the band figures depend on the time step
+     - hides part of a failure
+     - every bench that judges the band places breakpoint grids near each PD edge and through the handover (benches/lib/step_grid.spice), and an edge starts where the PD pin leaves its rail by a tenth of the supply
+     - halving both bounds moves the wake bench's band figure at ff_hot from 0.79 to 0.83 uA (5%) and its charges by under 1% (doc/failures.md)

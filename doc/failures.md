@@ -239,3 +239,15 @@ The band was judged on scratch copies of the wake deck (from `signoff sim signof
 The band figure as the post computes it still fails, because the window ends at the PD pin's half-way crossing and the series gate starts to open about 0.05 ns before it: chorus_ctrl's EN follows the pin before the pin is half-way, and the line swings by ±40 µA for about 1 ns while the gate opens. `signoff sim signoff/chorus_node_schematic.toml wake --corner tt` gives band_excursion_ua = 1.84, all of it the sample at that crossing (0 inside the window). The same swing was in the previous line switch, hidden behind the connection spike.
 
 `signoff sim signoff/chorus_node_schematic.toml stability --corner ss_lowres` gives the hold 65.2 degrees with H free and 62.4 degrees on the clamp at vin = -0.2 V. On the clamp at vin = 0 and +0.2 V the bench's operating point leaves the hold without loop gain at 10 kHz, so hold_margin is not measured yet. The core's loops keep 61.7 (X), 77.6 and 77.5 degrees there.
+
+## The band read the series gate's opening at PD entry
+
+With the line hold in place, `signoff sim signoff/chorus_node_schematic.toml wake --corner tt` gave band_excursion_ua = 1.84, all of it the sample at PD entry. The benches took each PD edge at the pin's half-way crossing, while chorus_ctrl's EN follows the pin before it is half-way, so the first 0.05 ns of the series gate's opening fell inside the release window. Fix: a PD edge now starts where the pin leaves its rail by a tenth of the supply (pd_edges in benches/post.tcl), for release and entry alike, so the release window also starts a little earlier. `signoff sim signoff/chorus_node_schematic.toml wake --corner ff_hot` then gives 0 µA from 20 ns after PD entry at every vin and line voltage.
+
+## Operating points with noopiter
+
+ngspice's plain Newton never converges at the macro's operating points, so skipping it with `.option noopiter` looked free. In the .ci/run of commit 3d1a932 two dc samples at ss_cold (8 and 10) then failed gmin and source stepping and fell back to the transient operating point, which signoff reports as a node that may be unsettled. Their INL moved by less than 0.001%, but the option was taken back.
+
+## The band figures depended on the time step
+
+The connection spike of the old line switch was 0.05 to 0.25 ns wide, and at the benches' 2 ns step its sampled peak moved from run to run (84 µA against 107 µA with a breakpoint every 10 ps, tt, extracted, vin = +0.2 V). ngspice has one step limit for a whole run, so the benches now place breakpoint grids, a bench-only pulse train into a resistor (benches/lib/step_grid.spice): 100 ps apart for 5 ns from each PD edge, and 2 ns apart from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. Elsewhere the step is at most 10 ns. With both bounds halved (`signoff sim signoff/chorus_node_schematic.toml wake --corner ff_hot -j 2 --at handover_bound=1n --at edge_bound=50p`, against the same command without the two --at), the line at 0.6 V reads 0.827 µA against 0.788 µA (5%), the lines at 0.9 V and 1.2 V stay at 0, and the charges after PD entry move from 0.0340, 0.0415 and 0.0601 pC to 0.0338, 0.0412 and 0.0597 pC. With both bounds doubled at tt on an earlier version of the same line switch, every charge moved by less than 0.5% and the band stayed at 0.
