@@ -276,7 +276,7 @@ The reviewer found sound: the clamp's capacity during the hold, the series gate'
 Review of the handover and mismatch plan
 ----------------------------------------
 
-The plan for the line handover, the mismatch at the slow corners and the core's own drawing was read by one reviewer who had no part in it and got only the specification and that plan. Its findings 23 to 29 are below with what was built for each. Figures in the last column come from ``signoff run signoff/chorus_node_schematic.toml`` in the .ci/run of commit 3d1a932, unless another run is named.
+The plan for the line handover, the mismatch at the slow corners and the core's own drawing was read by one reviewer who had no part in it and got only the specification and that plan. Its findings 23 to 29 are below with what was built for each. Figures in the last column come from ``signoff run signoff/chorus_node_schematic.toml`` in the .ci/run of commit 5aea167, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ The plan for the line handover, the mismatch at the slow corners and the core's 
      - pd_line_free 0.59 nA at ff_hot with the line at 0.6 and 1.2 V; the supply bench prints V(ZI) in power-down (zi_pd_v)
    * - 26: the copy and fold directions of the INL cannot reach their budget with the planned means
      - blocks inl_mismatch
-     - a symmetric class-AB split and fold sources at lower gm/Id, tried on a branch (linearity-wip) and not taken in yet: the drawing of ddcc_core does not follow it, and the first attempt lost the X loop's margin at ss_lowres (doc/failures.md)
+     - a symmetric class-AB split, the NMOS side of the floating pair in its own p-well, longer tails and fold sources at lower gm/Id, in three attempts on the branch linearity-wip2; the third holds inl_mismatch at every corner on the schematic (0.453% worst, at ss_lowres) but misses the wake row (2.62 to 2.99 us), because its long tails load the IBT line; not taken in, since the drawing of ddcc_core does not follow it yet (doc/failures.md)
      - inl_mismatch unchanged on the main line, 0.78% at ss_cold (listed)
    * - 27: a bench of the core alone with resistor-fed bias tests another operating point
      - costs margin

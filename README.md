@@ -47,33 +47,34 @@ ddcc_core (spice/ddcc_core.spice) holds ddcc_input, class_ab, the two output mir
 
 ## Results
 
-The macro is judged by two configurations that share their corners, benches and rows (signoff/chorus_node.benches.toml). `signoff run signoff/chorus_node_schematic.toml` simulates ddcc_core from its six schematic leaves with their wire estimates. `signoff run signoff/chorus_node.toml` simulates it as extracted from its drawing (capacitance only), and the other blocks on their schematics in both. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). chorus_ctrl is kit standard cells. Each cell below gives the schematic figure, then the extracted one. The figures are those of one run of .ci/run (both configurations, in a fresh clone of commit 58978e4), which writes them to build/signoff/NAME/spec/table.md and values.csv. The logic rows do not depend on the core, so both configurations give the same figure.
+The macro is judged by two configurations that share their corners, benches and rows (signoff/chorus_node.benches.toml). `signoff run signoff/chorus_node_schematic.toml` simulates ddcc_core from its six schematic leaves with their wire estimates. `signoff run signoff/chorus_node.toml` simulates it as extracted from its drawing (capacitance only), and the other blocks on their schematics in both. The corners are tt (tt, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C, the crossing that costs the P side most headroom). chorus_ctrl is kit standard cells. Each cell below gives the schematic figure, then the extracted one. The figures are those of one run of .ci/run (both configurations, in a fresh clone of commit 5aea167), which writes them to build/signoff/NAME/spec/table.md and values.csv. The logic rows do not depend on the core, so both configurations give the same figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_lowres | Status |
 |---|---|---|---|---|---|---|
 | Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.53 / 0.53% | 0.56 / 0.56% | 0.45 / 0.45% | 0.21 / 0.21% | met |
 | INL over ±0.2 V | ≤ 0.5% | 0.12 / 0.12% | 0.22 / 0.22% | 0.01 / 0.01% | 0.24 / 0.24% | met |
 | ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 3.3 / 3.4 nA | 4.9 / 5.0 nA | 3.1 / 3.1 nA | 6.9 / 7.0 nA | met |
-| −3 dB bandwidth | ≥ 10 MHz | 17.3 / 16.8 MHz | 16.4 / 15.9 MHz | 12.9 / 12.2 MHz | 20.3 / 19.6 MHz | met |
-| Wake-up to 0.5% | ≤ 2 µs | 1.17 / 1.17 µs | 1.69 / 1.69 µs | 0.80 / 0.80 µs | 1.09 / 1.10 µs | met |
-| Active supply current | ≤ 300 µA at tt | 231.9 / 231.8 µA |  |  |  | met |
-| Power-down supply current | ≤ 500 nA at ff_hot |  |  | 133.7 / 135.0 nA |  | met |
+| −3 dB bandwidth | ≥ 10 MHz | 17.0 / 16.5 MHz | 16.2 / 15.6 MHz | 12.7 / 12.0 MHz | 20.0 / 19.3 MHz | met |
+| Wake-up to 0.5% | ≤ 2 µs | 1.23 / 1.18 µs | 1.77 / 1.76 µs | 0.89 / 0.89 µs | 1.19 / 1.19 µs | met |
+| Active supply current | ≤ 300 µA at tt | 233.6 / 233.6 µA |  |  |  | met |
+| Power-down supply current | ≤ 500 nA at ff_hot |  |  | 390.6 / 391.8 nA |  | met |
 | Gm at code 17 (whole macro) | 97 to 103 µS at tt, 80 to 125 µS | 99.47 / 99.47 µS | 89.75 / 89.75 µS | 111.92 / 111.91 µS | 119.36 / 119.36 µS | met |
 | X-loop phase margin | ≥ 60° | 65.3 / 64.1° | 67.4 / 66.0° | 63.5 / 61.9° | 61.7 / 60.2° | met |
 | P-side regulated-cascode margin | ≥ 45° | 79.9 / 74.8° | 80.5 / 75.4° | 78.7 / 73.8° | 77.6 / 71.9° | met |
 | N-side regulated-cascode margin | ≥ 45° | 78.3 / 74.5° | 80.5 / 76.5° | 75.9 / 72.4° | 77.5 / 73.5° | met |
-| Bias start-up | ≤ 1 µs | 0.40 / 0.45 µs | 0.76 / 0.77 µs | 0.32 / 0.34 µs | 0.65 / 0.69 µs | met |
+| Hold-loop phase margin (project row) | ≥ 60° | 64.41 / 64.49° | not measured | 59.86 / 59.97° | not measured | missed at ff_hot, not measured at ss_cold and ss_lowres |
+| Bias start-up | ≤ 1 µs | 0.40 / 0.46 µs | 0.76 / 0.76 µs | 0.31 / 0.34 µs | 0.65 / 0.68 µs | met |
 | Offset, mean ± 3σ of 30 samples (stretch) | within ±1.2 µA | −1.50 to +1.49 / −1.39 to +1.54 µA | | | | missed |
 | Gm drift −20 to 85 °C (stretch) | ≤ 3% | 3.00 / 3.00% | 3.12 / 3.12% | 2.95 / 2.95% | 2.75 / 2.75% | missed |
 | INL in each of 30 mismatch samples (project row) | ≤ 0.5% | 0.45 / 0.41% worst | 0.78% worst, 8 outside / 0.72%, 4 outside | | | missed at ss_cold |
-| Z current in power-down (project row) | ≤ 10 nA | 0.0006 / 0.0006 nA | 0.0008 / 0.0008 nA | 0.0020 / 0.0020 nA | 0.0008 / 0.0008 nA | met |
+| Z current in power-down (project row) | ≤ 10 nA | 0.2882 / 0.2882 nA | 0.2608 / 0.2603 nA | 0.5872 / 0.5872 nA | 0.2606 / 0.2598 nA | met |
 | V(XD) − VREF in power-down (project row) | ≤ 1 mV | 0.005 / 0.006 mV | 0.008 / 0.010 mV | 0.085 / 0.086 mV | 0.007 / 0.008 mV | met |
 | Least saturation margin in the core (project row, schematic only) | ≥ 0 mV | 84.4 mV | 64.2 mV | 48.4 mV | 55.9 mV | met |
-| Line outside its band after PD edges, wake bench (project row) | ≤ 0 µA | 96.3 / 84.5 µA | 88.1 / 110.6 µA | 98.7 / 13.0 µA | 31.2 / 44.3 µA | missed |
-| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.015 / 0.014 pC | 0.010 / 0.011 pC | 0.027 / 0.027 pC | 0.012 / 0.009 pC | met |
-| Line outside its band, top bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 22.7 / 29.0 µA | 55.9 / 3.2 µA | 10.2 / 9.0 µA | missed |
-| Line outside its band, supply bench (project row) | ≤ 0 µA | 50.0 / 26.4 µA | 22.7 / 29.0 µA | 55.9 / 16.5 µA | 10.2 / 9.0 µA | missed |
-| Line outside its band, startup bench (project row) | ≤ 0 µA | 28.6 / 26.7 µA | 47.3 / 44.9 µA | 59.2 / 37.8 µA | 44.3 / 43.5 µA | missed |
+| Line outside its band after PD edges, wake bench, line at 0.6, 0.9 and 1.2 V (project row) | ≤ 0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | 0.79 / 0.77 µA | 0.0 / 0.0 µA | missed at ff_hot |
+| Charge outside the band in 20 ns after PD edges (project row) | ≤ 0.1 pC | 0.050 / 0.047 pC | 0.041 / 0.038 pC | 0.060 / 0.058 pC | 0.050 / 0.048 pC | met |
+| Line outside its band, top bench (project row) | ≤ 0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | met |
+| Line outside its band, supply bench (project row) | ≤ 0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | 0.0 / 0.0 µA | met |
+| Line outside its band, startup bench (project row) | ≤ 0 µA | 0.0 / 0.0 µA | 17.5 / 17.5 µA | 6.2 / 5.9 µA | 17.5 / 17.5 µA | missed |
 | Verilog-A model against transistors, Gm at codes 0, 17, 31 | ≤ 1% | 0.004 / 0.004% | 0.039 / 0.038% | 0.016 / 0.010% | 0.069 / 0.069% | met |
 | Logic bench failures, RTL, netlist and model (Icarus, tt) | 0 | 0 / 0 | | | | met |
 | Unknown logic outputs after power-up (Icarus, tt) | 0 | 0 / 0 | | | | met |
@@ -83,15 +84,19 @@ The macro is judged by two configurations that share their corners, benches and 
 
 The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
-Every bench that wakes the macro judges what the line sees, and each bounds its time step where the line can move fast. ngspice has one step limit for a whole run, so the benches place breakpoints instead (benches/lib/step_grid.spice, a bench-only pulse train into a resistor): 100 ps apart for 5 ns from each PD edge, and 2 ns apart through the handover, from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. ngspice takes about four steps between two breakpoints, and elsewhere the step is at most 10 ns. The wake bench judges the line with the termination at 0.6, 0.9 and 1.2 V (the rows' at list, with band=1), and its plain run gives the wake-up time alone. A PD edge starts where the pin leaves its rail by a tenth of the supply, because the enables follow the pin before it is half-way and the series gate opens from them.
+Every bench that wakes the macro judges what the line sees, and each bounds its time step where the line can move fast. ngspice has one step limit for a whole run, so the benches place breakpoints instead (benches/lib/step_grid.spice, a bench-only pulse train into a resistor): 100 ps apart for 5 ns from each PD edge, and 2 ns apart through the handover, from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. ngspice takes about four steps between two breakpoints, and elsewhere the step is at most 10 ns. The wake bench judges the line with the termination at 0.6, 0.9 and 1.2 V (the rows' at list, with band=1), and its plain run gives the wake-up time alone. A PD edge starts where the pin leaves its rail by a tenth of the supply, because the enables follow the pin before it is half-way and the series gate opens from them. Halving both bounds moved the band figure at ff_hot from 0.79 to 0.83 µA and the charges by under 1% (doc/failures.md).
+
+With the line hold, the line stays in its band on the top and supply benches at every corner, and on the wake bench at every corner, line voltage and vin but one: at ff_hot, vin = 0 and a 0.6 V line it leaves the band by 0.79 µA, because the hold sits about 6.5 mV below the line there and drives that offset through the clamp and the soft path in series. The startup bench still sees the line move during the supply ramps at ss_cold, ss_lowres and ff_hot, before the handover (up to 17.5 µA), which has not been analysed yet. The hold's loop keeps 64.4° at tt and 59.9° at ff_hot on the clamp, and the stability bench cannot measure it at ss_cold and ss_lowres, where its operating point with the ramp held leaves the hold without loop gain at 10 kHz. All of these are listed in signoff/pending.
+
+With the line hold in place the power-down current rose. 8 µs after PD entry the supply bench reads 52 nA at tt, 391 nA at ff_hot (where the row holds it, at most 500 nA), 2.35 µA at ss_cold and 2.24 µA at ss_lowres on the schematic, against 3.0, 134, 1.3 and 1.4 nA in the .ci/run of commit 58978e4. The operating point in power-down at ss_cold draws 0.5 nA (a scratch op of the supply deck with PD held high), so something decays slowly after PD entry, and it has not been found yet.
 
 The trim bench writes its two measured points to trim_measured.txt in its run folder and takes the code from the production procedure (below), so gm_trimmed judges that procedure. It picks code 17 at tt, 27 at ss_cold, 3 at ff_hot and 2 at ss_lowres in both runs. The dc bench also prints the nominal offset at vin = 0: 0.005 µA at tt, −0.001 at ss_cold, 0.050 at ff_hot and −0.006 at ss_lowres on the schematic, within 3 nA of that extracted.
 
-The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low. doc/crossings.md holds every figure, written by `make crossings`. Every limit holds there except the line band. The least saturation margin is 31.5 mV, in the X-side P cascode with ff transistors at 1.62 V and 85 °C, where the P side has least room (doc/failures.md).
+The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low, on the design before the line hold. doc/crossings.md holds every figure, written by `make crossings`. Every limit held there except the line band; the table has not been rerun since. The least saturation margin is 31.5 mV, in the X-side P cascode with ff transistors at 1.62 V and 85 °C, where the P side has least room (doc/failures.md).
 
 From PD release until the line switch hands ZI to H (0.39 µs at ff_hot to 0.90 µs at ss_cold), the Z-side copies' start-up current flows into VREF through the park, up to about ±27 µA at full scale. From then on H carries it, so VREF takes only Ix through Rx. line_hold puts about 0.25 pF on Z, on or off (a scratch deck at tt), and in power-down Z sees only its input gate behind the 80 kΩ filter and the off switches. The hold draws about 25 µA from PD release until the handover ends and nothing after it.
 
-ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 519.3 × 112.4 µm (58,331 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.8 MHz at tt, 15.9 MHz at ss_cold and 12.2 MHz at ff_hot with the core extracted (at least 10). signoff still lists that row as open, because the ac bench also holds the blocks that are not drawn (signoff/pending). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 122 fF and GN 48 fF of extracted capacitance (coupling capacitors summed per net in that run's netlist).
+ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 519.3 × 112.4 µm (58,331 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.5 MHz at tt, 15.6 MHz at ss_cold and 12.0 MHz at ff_hot with the core extracted (at least 10), in the .ci/run of commit 5aea167. signoff still lists that row as open, because the ac bench also holds the blocks that are not drawn (signoff/pending). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 122 fF and GN 48 fF of extracted capacitance (coupling capacitors summed per net in that run's netlist).
 
 ![ddcc_core as drawn](doc/ddcc_core_layout.png)
 
@@ -187,7 +192,7 @@ The tests, which build everything from source (the core's layout too), run the p
 
     make check
 
-One `make check` took 24.9 minutes on 8 cores in the .ci/run of commit 58978e4 (166 CPU-minutes, nothing else running). Other targets: `make model` compiles the Verilog-A model, `make model-params` fits its parameters from the corner benches, `make trim MEASURED=file` runs the production trim, `make logic` and `make flow` run the logic bench and the OpenROAD flow at tt, `make plots` draws the datasheet's plots and `make crossings` runs the crossings table.
+One `make check` took 35.3 minutes on 8 cores in the .ci/run of commit 5aea167 (252 CPU-minutes, nothing else running), against the aim of 30 minutes (signoff/pending). Other targets: `make model` compiles the Verilog-A model, `make model-params` fits its parameters from the corner benches, `make trim MEASURED=file` runs the production trim, `make logic` and `make flow` run the logic bench and the OpenROAD flow at tt, `make plots` draws the datasheet's plots and `make crossings` runs the crossings table.
 
 `signoff` is a required tool: it is the project's sign-off and is installed on the project's machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The build also needs ngspice, xschem, Yosys, Magic, OpenVAF, Icarus Verilog, the ORFS flow under $FLOW_HOME with its OpenROAD, KLayout, Tcl and the SKY130 kit under $PDK_ROOT.
 

@@ -61,7 +61,7 @@ The VREF source must sink or source the copies' start-up current from PD release
 
 The corners are tt (tt transistors, 1.8 V, 27 °C), ss_cold (ss, res and cap high, 1.62 V, −20 °C), ff_hot (ff, res and cap low, 1.98 V, 85 °C) and ss_lowres (ss, res and cap low, 1.62 V, −20 °C). Min and max are taken over the four corners and Typ is tt. Each cell gives the figure with ddcc_core on its schematic, then with ddcc_core extracted from its layout (capacitance only). The other blocks are on their schematics in both. The trim code is 17 unless a row says otherwise.
 
-The figures come from one run of .ci/run in a fresh clone of commit 58978e4, which runs `signoff run signoff/chorus_node_schematic.toml` and `signoff run signoff/chorus_node.toml`.
+The figures come from one run of .ci/run in a fresh clone of commit 5aea167, which runs `signoff run signoff/chorus_node_schematic.toml` and `signoff run signoff/chorus_node.toml`.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,22 +70,23 @@ The figures come from one run of .ci/run in a fresh clone of commit 58978e4, whi
 | INL over ±0.2 V | of 20 µA, from the least-squares line | 0.01 / 0.01 | 0.12 / 0.12 | 0.24 / 0.24 | ≤ 0.5 | % | met |
 | INL in each of 30 mismatch samples | worst sample, tt and ss_cold only | | 0.45 / 0.41 | 0.78 / 0.72 | ≤ 0.5 | % | missed at ss_cold |
 | ΔIz for V(Z) 0.6 to 1.2 V | vin = ±0.2 V, worse sign | 3.1 / 3.1 | 3.3 / 3.4 | 6.9 / 7.0 | ≤ 40 | nA | met |
-| −3 dB bandwidth of Iz/vin | into the Z load | 12.9 / 12.2 | 17.3 / 16.8 | 20.3 / 19.6 | ≥ 10 | MHz | met |
-| Wake-up to 0.5% | from PD release, vin = ±0.2 V | 0.80 / 0.80 | 1.17 / 1.17 | 1.69 / 1.69 | ≤ 2 | µs | met |
-| Bias start-up | supply ramp or PD release | 0.32 / 0.34 | 0.40 / 0.45 | 0.76 / 0.77 | ≤ 1 | µs | met |
-| Active supply current | vin = 0, tt only |  | 231.9 / 231.8 |  | ≤ 300 | µA | met |
-| Power-down supply current | ff_hot only |  |  | 133.7 / 135.0 | ≤ 500 | nA | met |
-| Z current in power-down | V(Z) at 0.6 V and 1.2 V | 0.0006 / 0.0006 | 0.0006 / 0.0006 | 0.0020 / 0.0020 | ≤ 10 | nA | met |
+| −3 dB bandwidth of Iz/vin | into the Z load | 12.7 / 12.0 | 17.0 / 16.5 | 20.0 / 19.3 | ≥ 10 | MHz | met |
+| Wake-up to 0.5% | from PD release, vin = ±0.2 V | 0.89 / 0.89 | 1.23 / 1.18 | 1.77 / 1.76 | ≤ 2 | µs | met |
+| Bias start-up | supply ramp or PD release | 0.31 / 0.34 | 0.40 / 0.46 | 0.76 / 0.76 | ≤ 1 | µs | met |
+| Active supply current | vin = 0, tt only |  | 233.6 / 233.6 |  | ≤ 300 | µA | met |
+| Power-down supply current | ff_hot only |  |  | 390.6 / 391.8 | ≤ 500 | nA | met |
+| Z current in power-down | V(Z) at 0.6 V and 1.2 V | 0.2606 / 0.2598 | 0.2882 / 0.2882 | 0.5872 / 0.5872 | ≤ 10 | nA | met |
 | V(XD) − VREF in power-down |  | 0.005 / 0.006 | 0.005 / 0.006 | 0.085 / 0.086 | ≤ 1 | mV | met |
 | X-loop phase margin | codes 0 and 31, vin −0.2, 0, +0.2 V | 61.7 / 60.2 | 65.3 / 64.1 | 67.4 / 66.0 | ≥ 60 | ° | met |
 | P-side regulated-cascode phase margin | as above | 77.6 / 71.9 | 79.9 / 74.8 | 80.5 / 75.4 | ≥ 45 | ° | met |
 | N-side regulated-cascode phase margin | as above | 75.9 / 72.4 | 78.3 / 74.5 | 80.5 / 76.5 | ≥ 45 | ° | met |
+| Line hold phase margin | free and on the clamp, line at 0.6, 0.9, 1.2 V | 59.86 / 59.97 | 64.41 / 64.49 | | ≥ 60 | ° | missed at ff_hot, not measured at ss_cold and ss_lowres |
 | Least saturation margin in the core | over ±0.2 V, schematic only | 48.4 | 84.4 | 84.4 | ≥ 0 | mV | met |
-| Line outside its band, wake bench | vin −0.2, 0, +0.2 V, from 20 ns after each edge | 31.2 / 13.0 | 96.3 / 84.5 | 98.7 / 110.6 | ≤ 0 | µA | missed |
-| Line outside its band, top bench | as above | 10.2 / 3.2 | 50.0 / 26.4 | 55.9 / 29.0 | ≤ 0 | µA | missed |
-| Line outside its band, supply bench | as above | 10.2 / 9.0 | 50.0 / 26.4 | 55.9 / 29.0 | ≤ 0 | µA | missed |
-| Line outside its band, startup bench | from half supply, and from 20 ns after PD release | 28.6 / 26.7 | 28.6 / 26.7 | 59.2 / 44.9 | ≤ 0 | µA | missed |
-| Charge outside the band in 20 ns after PD edges | vin −0.2, 0, +0.2 V | 0.010 / 0.009 | 0.015 / 0.014 | 0.027 / 0.027 | ≤ 0.1 | pC | met |
+| Line outside its band, wake bench | vin −0.2, 0, +0.2 V, line at 0.6, 0.9 and 1.2 V, from 20 ns after each edge | 0.0 / 0.0 | 0.0 / 0.0 | 0.8 / 0.8 | ≤ 0 | µA | missed at ff_hot |
+| Line outside its band, top bench | line at 0.9 V, from 20 ns after each edge | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | ≤ 0 | µA | met |
+| Line outside its band, supply bench | vin = 0, line at 0.9 V, from 20 ns after each edge | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | ≤ 0 | µA | met |
+| Line outside its band, startup bench | from half supply, and from 20 ns after PD release | 0.0 / 0.0 | 0.0 / 0.0 | 17.5 / 17.5 | ≤ 0 | µA | missed |
+| Charge outside the band in 20 ns after PD edges | vin −0.2, 0, +0.2 V | 0.041 / 0.038 | 0.050 / 0.047 | 0.060 / 0.058 | ≤ 0.1 | pC | met |
 | Offset current, mean ± 3σ (stretch) | 30 mismatch samples, tt | | −1.50 to +1.49 / −1.39 to +1.54 | | within ±1.2 | µA | missed |
 | Gm drift, −20 to 85 °C (stretch) | code chosen at 27 °C held | 2.75 / 2.75 | 3.00 / 3.00 | 3.12 / 3.12 | ≤ 3 | % | missed |
 | Model against transistors, Gm | codes 0, 17 and 31 at each corner | 0.004 / 0.004 | 0.004 / 0.004 | 0.069 / 0.069 | ≤ 1 | % | met |
@@ -96,6 +97,8 @@ The figures come from one run of .ci/run in a fresh clone of commit 58978e4, whi
 | Control logic route violations | | | 0 / 0 | | 0 | | met |
 
 The line-band rows hold Iz inside min(0, final) − 2 µA to max(0, final) + 2 µA at every instant from 20 ns after each PD edge. The saturation margins are read from device names, which the flat extracted core does not keep, so that row has the schematic only. The mismatch samples of the extracted core draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
+
+The supply current 8 µs after PD entry is 52 nA at tt but 2.35 µA at ss_cold and 2.24 µA at ss_lowres on the schematic (supply bench, same run), while the operating point in power-down at ss_cold draws 0.5 nA, so a slow decay after entry is still to be found. The row holds it at ff_hot only.
 
 The nominal offset at vin = 0 without mismatch is between −0.006 and 0.050 µA over the corners.
 

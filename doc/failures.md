@@ -251,3 +251,83 @@ ngspice's plain Newton never converges at the macro's operating points, so skipp
 ## The band figures depended on the time step
 
 The connection spike of the old line switch was 0.05 to 0.25 ns wide, and at the benches' 2 ns step its sampled peak moved from run to run (84 µA against 107 µA with a breakpoint every 10 ps, tt, extracted, vin = +0.2 V). ngspice has one step limit for a whole run, so the benches now place breakpoint grids, a bench-only pulse train into a resistor (benches/lib/step_grid.spice): 100 ps apart for 5 ns from each PD edge, and 2 ns apart from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. Elsewhere the step is at most 10 ns. With both bounds halved (`signoff sim signoff/chorus_node_schematic.toml wake --corner ff_hot -j 2 --at handover_bound=1n --at edge_bound=50p`, against the same command without the two --at), the line at 0.6 V reads 0.827 µA against 0.788 µA (5%), the lines at 0.9 V and 1.2 V stay at 0, and the charges after PD entry move from 0.0340, 0.0415 and 0.0601 pC to 0.0338, 0.0412 and 0.0597 pC. With both bounds doubled at tt on an earlier version of the same line switch, every charge moved by less than 0.5% and the band stayed at 0.
+
+# Linearity under mismatch, three attempts kept on a branch
+
+The three attempts below change ddcc_input, class_ab and the two output mirrors. They are kept on the branch linearity-wip2 of this repository and are not in the main line, because the drawing of ddcc_core does not follow them yet and the third misses the wake row. Their figures come from the schematic configuration of that branch.
+
+## First attempt: symmetric class-AB split
+
+The fourth corner gave the worst mismatch figure, 1.01% with 12 of 30 samples outside (`signoff sim signoff/chorus_node_schematic.toml dc --corner ss_lowres --samples 30 -j 2`). Most of it was the copy term, the P and N copy gains differing by Δα and adding (Δα/2)(IP + IN) to Iz. The floating pair ran in weak inversion and its two sides had very different ratios of pair to copy transconductance, so the split was lopsided: at ss_cold IP + IN was 34.8, 35.3 and 49.8 µA at vin = −0.2, 0 and +0.2 V, a bow of 7.0 µA (8.9 µA at ss_lowres).
+
+Change: the floating pair moved to gm/Id of about 10 to 13 (MFP W = 10, L = 2 with its bulk on its source, MFN W = 2, L = 5), with both replicas scaled alike, and both sides of class_ab now set Mp and Mn at one eighth of their W/L. The fold sources went from L = 2 to L = 3 (gm/Id 16.1 to 13.2 at ss_cold). The margins bench now prints IP + IN at both ends and at zero (ip_in_*_ua, ip_in_bow_ua).
+
+| Corner | IP + IN at −0.2, 0, +0.2 V | Bow | Headroom |
+|---|---|---|---|
+| tt | 66.9, 66.7, 73.1 µA | 3.35 µA | 50.8 mV |
+| ss_cold | 42.2, 39.3, 45.4 µA | 4.54 µA | 48.8 mV |
+| ff_hot | 115.0, 116.7, 123.1 µA | 2.39 µA | 28.1 mV |
+| ss_lowres | 46.1, 39.8, 47.3 µA | 6.94 µA | 78.1 mV |
+
+These come from `signoff sim signoff/chorus_node_schematic.toml margins --corner C`. The mismatch run at ss_lowres then gave 0.70% worst, 9 of 30 outside. Two faults remain. The bow is still above the 2.6 µA that the copy term needs at the slow corners, because the NMOS side of the pair (body on VSS) reaches triode when it is sized any stronger. The X loop also lost margin: `signoff sim signoff/chorus_node_schematic.toml stability --corner ss_lowres` gives 59.4 degrees at vin = 0, code 0 (61.7 before). Raising the idle current by 15% left it at 59.5 degrees, so the loss comes from the weaker coupling of GP and GN through the pair, not from the copies' gm.
+
+The nominal even part (0.22% at ss_cold) is not in the copies or the class-AB stage. It is already in V(XD) − V(Y3S) against vin (0.26% at ss_cold in a scratch run). Longer tails, longer pair devices and a higher-gain fold cascode each moved it by less than 0.02%, so its source is still open.
+
+## Second attempt: tail conductance, N pair in its own well, more idle current
+
+We first looked for the nominal even part, which was already in V(XD) − V(Y3S). In a scratch copy of the ss_cold dc deck each tail's drain was held at its zero-input voltage by a source, and its current was fed into the real node by a current-controlled source. With all four tails held, the even part of INL fell from 0.219% to 0.008%. Holding MTB1 alone gave 0.040%, MTB2 alone 0.187%, and holding pair B's X-side device MB1 instead changed nothing (0.219%). So the cause is MTB1, whose drain follows XS over the whole of vin. Its output conductance adds a current linear in vin at SB1, and the share of that current that pair B passes on changes with vin, which bends the transfer evenly.
+
+The tails sat at a Vdsat of 74 mV, close to weak inversion, where DIBL is large against the current. Wider tails made it worse and longer, narrower ones better (even INL at ss_cold, same scratch deck):
+
+| Tails W/L (um) | INL |
+|---|---|
+| 48/4 (as built) | 0.226% |
+| 96/4 | 0.282% |
+| 48/8 | 0.171% |
+| 48/16 | 0.122% |
+| 24/16 | 0.080% |
+| 24/20 | 0.065% |
+
+We took 24/16 in three 8 um fingers, with MTD one 8 um finger at L = 16. It leaves MTB1 113 mV at ss_cold and 62 mV at ss_lowres, while 24/20 left it about 40 mV at ss_lowres.
+
+In the class-AB stage MFN moved into its own p-well with its bulk on GN (W = 3, L = 5), as MFP already had its own n-well, and both replicas followed. Mp and Mn are now set at a tenth of the replicas' W/L, so the idle current is 30 uA at ss_lowres and 42 uA at tt. The bow of IP + IN fell from 6.94 to 3.92 uA at ss_lowres and from 4.54 to 3.05 uA at ss_cold (`signoff sim signoff/chorus_node_schematic.toml margins --corner C`). The higher current left Mn 1.1 mV at ff_hot, so the N cascode bias MNB went from W = 1.8 to 1.4 um, which gives it 74 mV.
+
+The X loop got back its margin from two things. The shorter tail devices put less capacitance on the pair sources, which alone gave 60.2 degrees at ss_lowres, code 0, vin = 0 (a scratch deck with the X loop only). With the class-AB change it fell to 59.7 degrees, and CC1 at 1.0 pF (22.4 um square) gives 61.8. A 200 fF capacitor between GP and GN changed nothing (59.4 degrees).
+
+The nominal INL dropped to 0.055% at ss_lowres and 0.066% at ss_cold, but the mismatch run still missed: 0.65% worst with 3 of 30 outside at ss_lowres and 0.59% with 2 outside at ss_cold (`signoff sim signoff/chorus_node_schematic.toml dc --corner C --samples 30 -j 2`). The spread was the cause. Its even part had a sigma of 0.14 to 0.16%, and sample 24 was the worst at both corners.
+
+## Third attempt: fold sources at L = 5, DP away from the knee
+
+We first lengthened the fold sources (MF1, MF2, MFD from L = 3 to 5) and made room for them by lowering the fold nodes about 60 mV with a narrower cascode replica (MCR W = 160 to 32 um). At ff_hot MF2 then keeps 58 mV and MC2 44 mV. This gave only 0.61% at ss_lowres, 2 outside.
+
+To see what sets sample 24, we read every core device's threshold shift in that sample and in the nominal run from ngspice, then reran the sample with one group of devices reset to its nominal threshold (`alter` of delvto before the ramp, scratch decks):
+
+| Group reset | INL of sample 24 at ss_lowres |
+|---|---|
+| none | 0.611% |
+| both regulated-cascode amplifiers | 0.233% |
+| rgc_amp_p only | 0.259% |
+| rgc_amp_n only | 0.585% |
+| output copies and cascodes | 0.553% |
+| fold sources, cascodes, mirror and replicas | 0.494% |
+| input pairs and tails | 0.591% |
+| class_ab | 0.611% |
+
+rgc_amp_p's offset was the largest term. The amplifier holds DZP at DP plus its offset, and at full scale Mp and Mzp were only 52 mV from the knee, where their drain conductance rises quickly with current, so the offset became an even-order bend. RCP went from 29 to 37 um, which puts DP about 30 mV further from VDD. The same sample then gave 0.456%, and the least margin of Mp at ss_lowres rose from 53 to 83 mV with MPC still at 125 mV.
+
+The first dc run at every corner then showed a fault at ff_hot that the tails of the second attempt had brought in: nominal INL 0.486% and 0.64% under mismatch with 11 of 30 outside (`signoff sim signoff/chorus_node_schematic.toml dc --corner ff_hot --samples 30 -j 2`). At 85 C the long tails' Vdsat is highest, and MTB1 kept only 26 mV, so it reached its knee at vin = −0.2 V. The tails are now W = 48, L = 20 (six 8 um fingers, MTD two at L = 20). In scratch runs this took the nominal INL at ff_hot from 0.486% to 0.168% and at ss_cold from 0.082% to 0.109%, and sample 24 at ss_lowres from 0.456% to 0.501%. RCP at 41 um brought that sample back to 0.453%.
+
+With the design as it now stands, `signoff sim signoff/chorus_node_schematic.toml dc --corner C --samples 30 -j 2` gives:
+
+| Corner | Nominal INL | Worst of 30 | Samples over 0.5% |
+|---|---|---|---|
+| tt | 0.045% | 0.242% | 0 |
+| ss_cold | 0.113% | 0.425% | 0 |
+| ff_hot | 0.159% | 0.262% | 0 |
+| ss_lowres | 0.104% | 0.453% | 0 |
+
+The largest term left is rgc_amp_p's offset, because its fold sources are W = 8, L = 1 um and its mirror W = 2, L = 2 um. Larger devices there are the direct fix if the margin at ss_lowres must grow. DP now sits about 45 mV further from VDD than before, and `make crossings` was not rerun. MPC had 31.5 mV with ff transistors at 1.62 V and 85 C, so that crossing must be checked before the corners count as closed again.
+
+## The third attempt slowed the wake-up
+
+The design of the third attempt misses the wake row at every corner: 2.65 us at tt, 2.99 at ss_cold, 2.62 at ff_hot and 2.68 at ss_lowres, against 2 us (`signoff sim signoff/chorus_node_schematic.toml wake --corner C`). Cause: the four tails and MTD now put about 4200 um2 of gate on IBT, some 35 pF against 7 pF before, and bias_gen charges that line from 5 uA after PD release. In a scratch copy with only the tails and MTD back at L = 4 the wake time at ss_cold is 2.09 us, and with only the fold sources back at L = 2 it stays at 3.01 us. The IBT line is therefore most of the loss, and the other changes of the two attempts cost about 0.4 us more at ss_cold, which was not split further. Still open: short tails whose drain conductance is kept off pair B by other means (a cascode on MTB1 and MTB2, or a bias line that charges faster), or a faster start of IBT in bias_gen.
