@@ -54,7 +54,7 @@ The macro is judged by two configurations that share their corners, benches and 
 | Gm error after trim (27 °C, 1.8 V) | ≤ 1% | 0.53 / 0.53% | 0.56 / 0.56% | 0.45 / 0.45% | 0.21 / 0.21% | met |
 | INL over ±0.2 V | ≤ 0.5% | 0.12 / 0.12% | 0.22 / 0.22% | 0.01 / 0.01% | 0.24 / 0.24% | met |
 | ΔIz for V(Z) 0.6 to 1.2 V | ≤ 40 nA | 3.3 / 3.4 nA | 4.9 / 5.0 nA | 3.1 / 3.1 nA | 6.9 / 7.0 nA | met |
-| −3 dB bandwidth | ≥ 10 MHz | 17.0 / 16.5 MHz | 16.2 / 15.6 MHz | 12.7 / 12.0 MHz | 20.0 / 19.3 MHz | met |
+| −3 dB bandwidth (code 17, vin = 0) | ≥ 10 MHz | 17.0 / 16.5 MHz | 16.2 / 15.6 MHz | 12.7 / 12.0 MHz | 20.0 / 19.3 MHz | met |
 | Wake-up to 0.5% | ≤ 2 µs | 1.23 / 1.18 µs | 1.77 / 1.76 µs | 0.89 / 0.89 µs | 1.19 / 1.19 µs | met |
 | Active supply current | ≤ 300 µA at tt | 233.6 / 233.6 µA |  |  |  | met |
 | Power-down supply current | ≤ 500 nA at ff_hot |  |  | 390.6 / 391.8 nA |  | met |
@@ -82,6 +82,8 @@ The macro is judged by two configurations that share their corners, benches and 
 | Logic hold slack, as above | ≥ 0 ns | 0.44 / 0.44 ns | | | | met |
 | Logic route violations | 0 | 0 / 0 | | | | met |
 
+The bandwidth is lower at the higher codes to which the slow, high-resistance corners trim, and lower again toward full-scale input.
+
 The saturation margins are read from the devices by their schematic names (the margins bench), and the flat extracted core keeps no such names, so that row is held on the schematic only. The extracted core's mismatch samples draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
 Every bench that wakes the macro judges what the line sees, and each bounds its time step where the line can move fast. ngspice has one step limit for a whole run, so the benches place breakpoints instead (benches/lib/step_grid.spice, a bench-only pulse train into a resistor): 100 ps apart for 5 ns from each PD edge, and 2 ns apart through the handover, from 150 ns before to 250 ns after the point where a first run at full scale finds the copies reaching the line. ngspice takes about four steps between two breakpoints, and elsewhere the step is at most 10 ns. The wake bench judges the line with the termination at 0.6, 0.9 and 1.2 V (the rows' at list, with band=1), and its plain run gives the wake-up time alone. A PD edge starts where the pin leaves its rail by a tenth of the supply, because the enables follow the pin before it is half-way and the series gate opens from them. Halving both bounds moved the band figure at ff_hot from 0.79 to 0.83 µA and the charges by under 1% (doc/failures.md).
@@ -94,7 +96,7 @@ The trim bench writes its two measured points to trim_measured.txt in its run fo
 
 The shortest benches were also run at the crossings of the supply and temperature ranges for ss and ff transistors, with res and cap low, on the design before the line hold. doc/crossings.md holds every figure, written by `make crossings`. Every limit held there except the line band; the table has not been rerun since. The least saturation margin is 31.5 mV, in the X-side P cascode with ff transistors at 1.62 V and 85 °C, where the P side has least room (doc/failures.md).
 
-From PD release until the line switch hands ZI to H (0.39 µs at ff_hot to 0.90 µs at ss_cold), the Z-side copies' start-up current flows into VREF through the park, up to about ±27 µA at full scale. From then on H carries it, so VREF takes only Ix through Rx. line_hold puts about 0.25 pF on Z, on or off (a scratch deck at tt), and in power-down Z sees only its input gate behind the 80 kΩ filter and the off switches. The hold draws about 25 µA from PD release until the handover ends and nothing after it.
+From PD release until the line switch hands ZI to H (0.39 µs at ff_hot to 0.90 µs at ss_cold), VREF takes, besides Ix, the X loop's start-up current through Rx and the Z-side copies' start-up current through the park, several times the full-scale current for up to about half a microsecond; no bench of the project prints the current at the VREF pin, so there is no figure for it. From then on H carries the copies' current, so VREF takes only Ix through Rx. line_hold puts about 0.25 pF on Z, on or off (a scratch deck at tt), and in power-down Z sees only its input gate behind the 80 kΩ filter and the off switches. The hold draws about 25 µA from PD release until the handover ends and nothing after it.
 
 ddcc_core is drawn by layout/ddcc_core.tcl (`make layout`) from the kit's device generators, 519.3 × 112.4 µm (58,331 µm², `signoff run signoff/ddcc_core.toml`). That run finds it clean in Magic's and KLayout's DRC and matched in netgen's LVS, and gives core_bandwidth 16.5 MHz at tt, 15.6 MHz at ss_cold and 12.0 MHz at ff_hot with the core extracted (at least 10), in the .ci/run of commit 5aea167. signoff still lists that row as open, because the ac bench also holds the blocks that are not drawn (signoff/pending). The output copies and their cascodes are drawn as halves placed A B B A with a dummy at each end, inside one guard ring for the P copies and one for the N copies. Each input pair is drawn the same way in its own p-well inside a deep n-well. The devices on GP and GN sit above one another in the two rows, so GP carries 122 fF and GN 48 fF of extracted capacitance (coupling capacitors summed per net in that run's netlist).
 

@@ -55,7 +55,7 @@ ddcc_core (the input pairs, class_ab, both output mirrors and their amplifiers) 
 
 Every figure below is taken with Z loaded by 2 pF in parallel with 1 kΩ to 0.9 V, Y1, Y2 and VREF fed through 1 kΩ, 1 kΩ and 100 Ω, and PD and TRIM driven by two kit inverters (sky130_fd_sc_hd__inv_1) from the supply.
 
-The VREF source must sink or source the copies' start-up current from PD release until the copies' node is handed to the line hold, up to about ±27 µA at full scale for 0.39 µs (ff_hot) to 0.90 µs (ss_cold), on top of Ix, which returns to VREF through Rx in any case. The line hold puts about 0.25 pF on Z.
+The VREF source must sink or source Ix, which returns to VREF through Rx in any case, and, from PD release until the copies' node is handed to the line hold (0.39 µs at ff_hot to 0.90 µs at ss_cold), also the X loop's start-up current through Rx and the copies' start-up current through the park, several times the full-scale current for up to about half a microsecond. No bench of the project prints the current at the VREF pin, so no figure is given for it. From the handover on, VREF takes only Ix. The line hold puts about 0.25 pF on Z.
 
 ## Electrical characteristics
 
@@ -70,7 +70,7 @@ The figures come from one run of .ci/run in a fresh clone of commit 5aea167, whi
 | INL over ±0.2 V | of 20 µA, from the least-squares line | 0.01 / 0.01 | 0.12 / 0.12 | 0.24 / 0.24 | ≤ 0.5 | % | met |
 | INL in each of 30 mismatch samples | worst sample, tt and ss_cold only | | 0.45 / 0.41 | 0.78 / 0.72 | ≤ 0.5 | % | missed at ss_cold |
 | ΔIz for V(Z) 0.6 to 1.2 V | vin = ±0.2 V, worse sign | 3.1 / 3.1 | 3.3 / 3.4 | 6.9 / 7.0 | ≤ 40 | nA | met |
-| −3 dB bandwidth of Iz/vin | into the Z load | 12.7 / 12.0 | 17.0 / 16.5 | 20.0 / 19.3 | ≥ 10 | MHz | met |
+| −3 dB bandwidth of Iz/vin | code 17, vin = 0 | 12.7 / 12.0 | 17.0 / 16.5 | 20.0 / 19.3 | ≥ 10 | MHz | met |
 | Wake-up to 0.5% | from PD release, vin = ±0.2 V | 0.89 / 0.89 | 1.23 / 1.18 | 1.77 / 1.76 | ≤ 2 | µs | met |
 | Bias start-up | supply ramp or PD release | 0.31 / 0.34 | 0.40 / 0.46 | 0.76 / 0.76 | ≤ 1 | µs | met |
 | Active supply current | vin = 0, tt only |  | 233.6 / 233.6 |  | ≤ 300 | µA | met |
@@ -95,6 +95,8 @@ The figures come from one run of .ci/run in a fresh clone of commit 5aea167, whi
 | Control logic setup slack | routed, kit's slow and fast Liberty, 5% derate | | 1.49 / 1.49 | | ≥ 0 | ns | met |
 | Control logic hold slack | as above | | 0.44 / 0.44 | | ≥ 0 | ns | met |
 | Control logic route violations | | | 0 / 0 | | 0 | | met |
+
+The bandwidth is lower at the higher codes to which the slow, high-resistance corners trim, and lower again toward full-scale input.
 
 The line-band rows hold Iz inside min(0, final) − 2 µA to max(0, final) + 2 µA at every instant from 20 ns after each PD edge. The saturation margins are read from device names, which the flat extracted core does not keep, so that row has the schematic only. The mismatch samples of the extracted core draw each drawn finger apart, which is why its mismatch figures differ from the schematic's.
 
