@@ -313,7 +313,7 @@ The plan for the line handover, the mismatch at the slow corners and the core's 
      - hides part of a failure
      - every bench that judges the band places breakpoint grids near each PD edge and through the handover (benches/lib/step_grid.spice), and an edge starts where the PD pin leaves its rail by a tenth of the supply
      - halving both bounds moves the wake bench's band figure at ff_hot from 0.79 to 0.83 uA (5%) and its charges by under 1% (doc/failures.md)
-   * - 30: the documents gave the VREF current after PD release as 27 uA at full scale, and the bandwidth row named neither code nor vin
-     - misleads the user
-     - datasheet and README corrected
-     - none: no bench prints the VREF pin current
+   * - 30: the documents gave the VREF current after PD release as 27 uA, and the bandwidth row named neither code nor vin
+     - misleads users
+     - documents corrected
+     - ac bench for the bandwidth; nothing for VREF, whose pin current no bench prints
